@@ -1,0 +1,32 @@
+# Squall-tank build and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all views wake check test signoff clean
+
+all: views wake
+
+-include rtl/rtl.mk
+
+views: rtl
+
+wake: views
+	$(SIGNOFF) sim signoff/squall_tank.toml wake --corner typical
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole, one after the other, and the first FAIL or ERROR stops the build.
+signoff: views
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,230 @@
+"""Frequency, envelope, settling and tuning-curve measurements on simulated waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+# Tables written by ngspice
+
+def read_table(path, columns, min_rows=2):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale set."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            body = stream.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header:
+        raise MeasureError(f"{path} has no header line")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in body.splitlines() if line.strip()])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[0] < min_rows:
+        raise MeasureError(f"{path} has fewer than {min_rows} rows")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape[1]} columns against {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    names = [name.lower() for name in header]
+    table = {}
+    for column in columns:
+        if column.lower() not in names:
+            raise MeasureError(f"{path} has no column {column}")
+        table[column] = data[:, names.index(column.lower())]
+    return table
+
+
+# Crossings and frequency
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    """Times at which signal crosses level, by linear interpolation."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float) - level
+    if edge == "rise":
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window(time, signal, start=None, stop=None):
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    keep = np.ones(time.shape, bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    return time[keep], signal[keep]
+
+
+def frequency(time, signal, start=None, stop=None, level=None, min_cycles=3):
+    """Mean frequency over whole cycles between rising crossings of the mean level."""
+    time, signal = window(time, signal, start, stop)
+    if level is None:
+        level = 0.5 * (signal.max() + signal.min()) if signal.size else 0.0
+    edges = crossings(time, signal, level)
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} whole cycles, {min_cycles} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def windowed_frequency(time, signal, width, start=None, stop=None):
+    """Frequency in consecutive windows of the given width, as (window centres, frequencies)."""
+    edges = crossings(*window(time, signal, start, stop))
+    if edges.size < 3:
+        raise MeasureError("fewer than two whole cycles")
+    centres, values = [], []
+    first = edges[0]
+    while True:
+        inside = edges[(edges >= first) & (edges <= first + width)]
+        if inside[-1] < first + 0.5 * width or inside.size < 3:
+            break
+        centres.append(0.5 * (inside[0] + inside[-1]))
+        values.append((inside.size - 1) / (inside[-1] - inside[0]))
+        first = inside[-1]
+    if not values:
+        raise MeasureError(f"no whole window of {width} s")
+    return np.array(centres), np.array(values)
+
+
+# Envelope
+
+def envelope(time, signal, start=None, stop=None):
+    """Half the peak-to-peak value of each cycle, at the cycle's centre."""
+    time, signal = window(time, signal, start, stop)
+    edges = crossings(time, signal, 0.0)
+    if edges.size < 2:
+        raise MeasureError("no whole cycle for an envelope")
+    slot = np.searchsorted(time, edges)
+    centres, amplitudes = [], []
+    for first, last in zip(slot[:-1], slot[1:]):
+        cycle = signal[first:last]
+        if cycle.size < 2:
+            continue
+        centres.append(0.5 * (time[first] + time[last - 1]))
+        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+    if not amplitudes:
+        raise MeasureError("too few samples a cycle for an envelope")
+    return np.array(centres), np.array(amplitudes)
+
+
+def ripple_pct(centres, amplitudes, start, stop):
+    """Peak-to-peak change of the envelope over its mean, in percent."""
+    keep = (centres >= start) & (centres <= stop)
+    if keep.sum() < 2:
+        raise MeasureError("fewer than two envelope points in the ripple window")
+    values = amplitudes[keep]
+    return 100.0 * (values.max() - values.min()) / values.mean()
+
+
+def settled_time(times, values, final, tolerance):
+    """First time after which every value stays within tolerance (a share) of final; None if never."""
+    if times.size == 0:
+        raise MeasureError("no points to judge settling")
+    outside = np.abs(np.asarray(values) / final - 1.0) > tolerance
+    if not outside.any():
+        return float(times[0])
+    last = np.nonzero(outside)[0][-1]
+    if last == times.size - 1:
+        return None
+    return float(times[last + 1])
+
+
+def largest_error_pct(times, values, final, start):
+    keep = times >= start
+    if not keep.any():
+        raise MeasureError("no points after the start of the error window")
+    return 100.0 * float(np.max(np.abs(values[keep] / final - 1.0)))
+
+
+# Tuning curves
+
+def _curve(curve):
+    vt, freq = (np.asarray(part, float) for part in curve)
+    if vt.size < 2 or vt.size != freq.size:
+        raise MeasureError("a tuning curve needs two or more points of VT and frequency")
+    if not (np.all(np.isfinite(vt)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning curve holds a value that is not finite")
+    order = np.argsort(vt)
+    return vt[order], freq[order]
+
+
+def _codes(curves):
+    codes = sorted(curves)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError("tuning curves need consecutive codes")
+    return codes
+
+
+def covered_span(curves, centre):
+    """Low and high ends of the continuous span around centre that the union of every code's range covers.
+
+    Each code covers the interval between its lowest and highest frequency over VT. Where no code reaches the
+    centre, the span is empty and both ends are the centre.
+    """
+    intervals = sorted((freq.min(), freq.max()) for freq in (_curve(curves[code])[1] for code in _codes(curves)))
+    low = high = None
+    for start, stop in intervals:
+        if high is not None and start <= high:
+            high = max(high, stop)
+            continue
+        if low is not None and low <= centre <= high:
+            break
+        low, high = start, stop
+    if low is None or not low <= centre <= high:
+        return centre, centre
+    return low, high
+
+
+def _vt_length(vt, freq, low, high, points=2001):
+    grid = np.linspace(vt[0], vt[-1], points)
+    inside = (np.interp(grid, vt, freq) >= low) & (np.interp(grid, vt, freq) <= high)
+    return inside.mean() * (vt[-1] - vt[0])
+
+
+def overlap_pct(curves, vt_span=None):
+    """Least overlap of adjacent codes, in percent.
+
+    For each pair of codes the overlap is the least of three shares: the VT length on the lower code's curve whose
+    frequencies the higher code also reaches, the same on the higher code's curve, both over the VT span, and the
+    shared frequency range over the wider of the two codes' frequency spans.
+    """
+    codes = _codes(curves)
+    worst = math.inf
+    for code in codes[:-1]:
+        vt_a, f_a = _curve(curves[code])
+        vt_b, f_b = _curve(curves[code + 1])
+        span = vt_span if vt_span is not None else vt_a[-1] - vt_a[0]
+        shared_low, shared_high = max(f_a.min(), f_b.min()), min(f_a.max(), f_b.max())
+        if shared_high <= shared_low:
+            return 0.0
+        shares = (
+            _vt_length(vt_a, f_a, shared_low, shared_high) / span,
+            _vt_length(vt_b, f_b, shared_low, shared_high) / span,
+            (shared_high - shared_low) / max(np.ptp(f_a), np.ptp(f_b)),
+        )
+        worst = min(worst, *shares)
+    return 100.0 * worst
+
+
+def code_step(curves):
+    """Least fall in frequency from one code to the next at equal VT (negative where a code rises)."""
+    codes = _codes(curves)
+    least = math.inf
+    for code in codes[:-1]:
+        vt_a, f_a = _curve(curves[code])
+        vt_b, f_b = _curve(curves[code + 1])
+        grid = np.union1d(vt_a, vt_b)
+        grid = grid[(grid >= max(vt_a[0], vt_b[0])) & (grid <= min(vt_a[-1], vt_b[-1]))]
+        if grid.size == 0:
+            raise MeasureError(f"codes {code} and {code + 1} share no VT")
+        least = min(least, float(np.min(np.interp(grid, vt_a, f_a) - np.interp(grid, vt_b, f_b))))
+    return least

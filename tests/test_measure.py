@@ -1,0 +1,188 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from squall_tank import measure
+from squall_tank.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine(freq, amplitude=0.3, stop=20e-9, step=1e-12, phase=0.37):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * freq * time + phase)
+
+
+# Tables
+
+def test_table_reads_named_columns():
+    table = measure.read_table(CASES / "good.txt", ["time", "v(tankn)"])
+    assert table["v(tankn)"][-1] == pytest.approx(0.57)
+    assert table["time"][1] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "absent.txt"])
+def test_table_refuses_bad_files(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / name, ["time", "v(tankp)"])
+
+
+def test_table_refuses_missing_column():
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / "one_column.txt", ["time", "v(tankn)"])
+
+
+# Crossings and frequency
+
+def test_rising_and_falling_edges_differ():
+    time = np.linspace(0.0, 4.0, 401)
+    pulse = np.where((time > 1.0) & (time < 3.0), 1.0, -1.0)
+    assert measure.crossings(time, pulse, edge="rise")[0] == pytest.approx(1.0, abs=0.011)
+    assert measure.crossings(time, pulse, edge="fall")[0] == pytest.approx(3.0, abs=0.011)
+
+
+@pytest.mark.parametrize("freq", [9.6e9, 10.0e9, 10.4e9])
+def test_frequency_of_a_sine(freq):
+    time, signal = sine(freq)
+    assert measure.frequency(time, signal) == pytest.approx(freq, rel=2e-5)
+
+
+def test_frequency_with_offset_and_window():
+    time, signal = sine(10e9)
+    freq = measure.frequency(time, signal + 0.6, start=5e-9, stop=15e-9)
+    assert freq == pytest.approx(10e9, rel=2e-5)
+
+
+def test_frequency_needs_cycles():
+    time, signal = sine(10e9, stop=0.25e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, signal)
+
+
+def test_windowed_frequency_follows_a_step():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    phase = 2 * np.pi * np.where(time < 20e-9, 10e9 * time, 10e9 * 20e-9 + 10.1e9 * (time - 20e-9))
+    centres, values = measure.windowed_frequency(time, np.sin(phase), 5e-9)
+    assert values[0] == pytest.approx(10e9, rel=2e-4)
+    assert values[-1] == pytest.approx(10.1e9, rel=2e-4)
+    assert np.all(np.diff(centres) > 0)
+
+
+# Envelope, ripple and settling
+
+def test_envelope_of_a_growing_sine():
+    time = np.arange(0.0, 30e-9, 1e-12)
+    amplitude = 0.6 * (1 - np.exp(-time / 5e-9))
+    centres, values = measure.envelope(time, amplitude * np.sin(2 * np.pi * 10e9 * time))
+    expected = 0.6 * (1 - np.exp(-centres / 5e-9))
+    assert np.max(np.abs(values[centres > 3e-9] - expected[centres > 3e-9])) < 0.01
+
+
+def test_ripple_of_a_modulated_sine():
+    time = np.arange(0.0, 100e-9, 1e-12)
+    amplitude = 0.5 * (1 + 0.02 * np.sin(2 * np.pi * 50e6 * time))
+    centres, values = measure.envelope(time, amplitude * np.sin(2 * np.pi * 10e9 * time))
+    assert measure.ripple_pct(centres, values, 10e-9, 90e-9) == pytest.approx(4.0, abs=0.2)
+
+
+def test_settled_time_of_an_exponential():
+    times = np.linspace(0.0, 100e-9, 1001)
+    values = 0.6 * (1 - np.exp(-times / 10e-9))
+    settled = measure.settled_time(times, values, 0.6, 0.10)
+    assert settled == pytest.approx(10e-9 * np.log(10), abs=0.2e-9)
+
+
+def test_settled_time_sees_a_late_excursion():
+    times = np.linspace(0.0, 100e-9, 101)
+    values = np.full(times.shape, 0.6)
+    values[70] = 0.5
+    assert measure.settled_time(times, values, 0.6, 0.10) == pytest.approx(71e-9)
+    values[-1] = 0.5
+    assert measure.settled_time(times, values, 0.6, 0.10) is None
+
+
+def test_largest_error_picks_the_worst_in_both_orders():
+    times = np.array([1.0, 2.0, 3.0])
+    assert measure.largest_error_pct(times, np.array([1.02, 0.95, 1.0]), 1.0, 0.0) == pytest.approx(5.0)
+    assert measure.largest_error_pct(times, np.array([0.95, 1.02, 1.0]), 1.0, 0.0) == pytest.approx(5.0)
+
+
+# Tuning curves
+
+VT = np.array([0.2, 0.4, 0.6, 0.8, 1.0])
+
+
+def linear_curves(tops, kvco=-0.5):
+    return {code: (VT, top + kvco * (VT - 0.2)) for code, top in enumerate(tops)}
+
+
+def test_covered_span_of_overlapping_codes():
+    curves = linear_curves([10.8, 10.5, 10.2, 9.9, 9.6])
+    low, high = measure.covered_span(curves, 10.0)
+    assert low == pytest.approx(9.2)
+    assert high == pytest.approx(10.8)
+
+
+def test_covered_span_stops_at_a_gap():
+    curves = linear_curves([11.5, 10.5, 10.2, 9.9, 9.6])
+    low, high = measure.covered_span(curves, 10.0)
+    assert (low, high) == (pytest.approx(9.2), pytest.approx(10.5))
+    curves = linear_curves([10.8, 10.5, 10.2, 9.9, 9.0])
+    low, high = measure.covered_span(curves, 10.0)
+    assert (low, high) == (pytest.approx(9.5), pytest.approx(10.8))
+
+
+def test_covered_span_empty_when_centre_missed():
+    curves = linear_curves([12.0, 11.5])
+    assert measure.covered_span(curves, 10.0) == (10.0, 10.0)
+
+
+def test_overlap_of_equal_linear_codes():
+    # Each code spans 0.4 GHz, the step is 0.3 GHz, so 0.1 GHz or 25% is shared on every measure.
+    curves = linear_curves([10.8, 10.5, 10.2])
+    assert measure.overlap_pct(curves) == pytest.approx(25.0, abs=0.2)
+
+
+def test_overlap_takes_the_worst_pair_in_both_orders():
+    tight_first = linear_curves([10.8, 10.45, 10.15])
+    tight_last = linear_curves([10.8, 10.5, 10.15])
+    assert measure.overlap_pct(tight_first) == pytest.approx(12.5, abs=0.2)
+    assert measure.overlap_pct(tight_last) == pytest.approx(12.5, abs=0.2)
+
+
+def test_overlap_sees_a_steep_end_on_the_next_code():
+    # The shared band is 10.38 to 10.44 GHz. Code 1 crosses it at -1.2 GHz/V, in 0.05 V of its 0.8 V, while code 0
+    # spends 0.53 V there and the band is 14% of code 0's span, so the answer is 6.25%.
+    code0 = (VT, np.array([10.50, 10.45, 10.42, 10.40, 10.38]))
+    code1 = (VT, np.array([10.44, 10.20, 10.10, 10.05, 10.02]))
+    assert measure.overlap_pct({0: code0, 1: code1}) == pytest.approx(6.25, abs=0.1)
+    assert measure.overlap_pct({0: code0, 1: code1}, vt_span=0.8) == pytest.approx(6.25, abs=0.1)
+
+
+def test_overlap_is_zero_with_a_gap():
+    assert measure.overlap_pct(linear_curves([11.0, 10.5])) == 0.0
+
+
+def test_code_step_sign():
+    assert measure.code_step(linear_curves([10.8, 10.5, 10.2])) == pytest.approx(0.3)
+    assert measure.code_step(linear_curves([10.8, 10.9, 10.2])) == pytest.approx(-0.1)
+
+
+def test_code_step_worst_in_both_orders():
+    assert measure.code_step(linear_curves([10.8, 10.7, 10.2])) == pytest.approx(0.1)
+    assert measure.code_step(linear_curves([10.8, 10.3, 10.2])) == pytest.approx(0.1)
+
+
+def test_curves_need_consecutive_codes():
+    curves = linear_curves([10.8, 10.5, 10.2])
+    del curves[1]
+    with pytest.raises(MeasureError):
+        measure.covered_span(curves, 10.0)
+
+
+def test_curve_refuses_nan():
+    curves = linear_curves([10.8, 10.5])
+    curves[1] = (VT, np.array([10.5, np.nan, 10.3, 10.2, 10.1]))
+    with pytest.raises(MeasureError):
+        measure.overlap_pct(curves)
