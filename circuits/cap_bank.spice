@@ -3,26 +3,26 @@
 
 * power-down gating
 * Each enable is NOR(not code, pd), so a unit switches on only with its bit high and pd low.
-XI0N code_b0 code0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XI0P code_b0 code0 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XG0NA en0 code_b0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XG0NB en0 pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XG0PA stack0 code_b0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XG0PB en0 pd stack0 vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XI0N code_b0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XI0P code_b0 code0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+XG0NA en0 code_b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG0NB en0 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG0PA stack0 code_b0 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XG0PB en0 pd stack0 vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
-XI1N code_b1 code1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XI1P code_b1 code1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XG1NA en1 code_b1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XG1NB en1 pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XG1PA stack1 code_b1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XG1PB en1 pd stack1 vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XI1N code_b1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XI1P code_b1 code1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+XG1NA en1 code_b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG1NB en1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG1PA stack1 code_b1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XG1PB en1 pd stack1 vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
-XI2N code_b2 code2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XI2P code_b2 code2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XG2NA en2 code_b2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XG2NB en2 pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XG2PA stack2 code_b2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XG2PB en2 pd stack2 vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XI2N code_b2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XI2P code_b2 code2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+XG2NA en2 code_b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG2NB en2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG2PA stack2 code_b2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XG2PB en2 pd stack2 vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * units
 XU0 tankp tankn en0 vdd vss bank_unit

@@ -106,14 +106,27 @@ def envelope(time, signal, start=None, stop=None):
     slot = np.searchsorted(time, edges)
     centres, amplitudes = [], []
     for first, last in zip(slot[:-1], slot[1:]):
-        cycle = signal[first:last]
-        if cycle.size < 2:
+        if last - first < 3:
             continue
+        high = _vertex(time, signal, first + int(np.argmax(signal[first:last])))
+        low = _vertex(time, signal, first + int(np.argmin(signal[first:last])))
         centres.append(0.5 * (time[first] + time[last - 1]))
-        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+        amplitudes.append(0.5 * (high - low))
     if not amplitudes:
         raise MeasureError("too few samples a cycle for an envelope")
     return np.array(centres), np.array(amplitudes)
+
+
+def _vertex(time, signal, index):
+    """Extreme value of the parabola through a sampled peak and its two neighbours."""
+    if index == 0 or index == signal.size - 1:
+        return signal[index]
+    x = time[index - 1:index + 2] - time[index]
+    y = signal[index - 1:index + 2]
+    curvature, slope, value = np.polyfit(x, y, 2)
+    if curvature == 0:
+        return signal[index]
+    return value - slope * slope / (4.0 * curvature)
 
 
 def ripple_pct(centres, amplitudes, start, stop):

@@ -186,3 +186,11 @@ def test_curve_refuses_nan():
     curves[1] = (VT, np.array([10.5, np.nan, 10.3, 10.2, 10.1]))
     with pytest.raises(MeasureError):
         measure.overlap_pct(curves)
+
+
+def test_envelope_peak_between_samples():
+    # At 2 ps a 10 GHz sine has 50 samples a cycle, so a sampled peak can read 0.2% low; the fitted vertex must not.
+    time = np.arange(0.0, 10e-9, 2e-12)
+    for phase in (0.0, 0.06, 0.12):
+        _, values = measure.envelope(time, 0.5 * np.sin(2 * np.pi * 10.03e9 * time + phase))
+        assert np.max(np.abs(values / 0.5 - 1.0)) < 2e-4

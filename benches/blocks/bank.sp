@@ -24,7 +24,6 @@ Rtp drive_p tankp 10
 Rtn drive_n tankn 10
 
 .control
-set wr_singlescale
 let cdiff = vector(8)
 let qdiff = vector(8)
 

@@ -10,7 +10,7 @@ Vtankn srcn 0 sin({vdd/2} 0.3 10G 0 0 180)
 Rsrcp srcp tankp 25
 Rsrcn srcn tankn 25
 
-* PD rises at 6 ns to check the park state
+* active to 6 ns, then PD high to check that both outputs park low
 Vpd pdsrc 0 pwl(0 0 6n 0 6.05n {vdd})
 Rpd pdsrc pd 1k
 
@@ -19,7 +19,7 @@ Xdivider outp outn vdddiv 0 divider_input
 
 .options reltol=1e-4
 .control
-save v(vdd) v(outp) v(outn) v(tankp) i(Vdd) v(xbuffer.cmlp) v(xbuffer.cmln) v(xbuffer.gnp) v(xbuffer.gpp)
+save v(vdd) v(outp) v(outn) i(Vdd)
 tran 0.2p 9n 0 1p
 meas tran outp_max max v(outp) from=4n to=6n
 meas tran outp_min min v(outp) from=4n to=6n
@@ -41,10 +41,5 @@ meas tran pdp_max max v(outp) from=8.5n to=9n
 meas tran pdn_max max v(outn) from=8.5n to=9n
 let pd_out_mv = 1e3 * max(pdp_max, pdn_max)
 echo pd_out_mv = $&pd_out_mv
-meas tran cml_max max v(xbuffer.cmlp) from=4n to=6n
-meas tran cml_min min v(xbuffer.cmlp) from=4n to=6n
-meas tran gn_avg avg v(xbuffer.gnp) from=4n to=6n
-meas tran gp_avg avg v(xbuffer.gpp) from=4n to=6n
-meas tran outp_avg avg v(outp) from=4n to=6n
 .endc
 .end

@@ -1,0 +1,48 @@
+"""Shared pieces of the bench post scripts: the run folder, figure lines and settled points."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from squall_tank import measure
+
+VT_POINTS = (0.2, 0.4, 0.6, 0.8, 1.0)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise measure.MeasureError("SIGNOFF_DIR is not set to a run folder")
+    return Path(folder)
+
+
+def report(name, value, digits=6):
+    if value is None or not np.isfinite(value):
+        raise measure.MeasureError(f"{name} has no finite value")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main(body):
+    """Run a post script's body, turning any measurement failure into a non-zero exit."""
+    try:
+        body()
+    except measure.MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def settled_point(time, tank, start, stop):
+    """Frequency (Hz), amplitude (V peak) and drift (%) of one held point, measured over [start, stop].
+
+    Drift is the larger change of frequency or amplitude between the two halves of the window.
+    """
+    middle = 0.5 * (start + stop)
+    freq = measure.frequency(time, tank, start, stop)
+    halves = [measure.frequency(time, tank, start, middle), measure.frequency(time, tank, middle, stop)]
+    _, first = measure.envelope(time, tank, start, middle)
+    _, second = measure.envelope(time, tank, middle, stop)
+    amplitude = 0.5 * (first.mean() + second.mean())
+    drift = 100.0 * max(abs(halves[1] / halves[0] - 1.0), abs(second.mean() / first.mean() - 1.0))
+    return freq, amplitude, drift

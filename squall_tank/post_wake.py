@@ -1,0 +1,81 @@
+"""Wake-up from power-down: settling, ripple, READY and the output at the divider input."""
+
+import os
+
+import numpy as np
+
+from squall_tank import bench, measure
+
+CODES = (3, 0, 7)
+FINAL = (250e-9, 300e-9)
+ERRORS_FROM = 150e-9
+RIPPLE = (150e-9, 250e-9)
+WINDOW = 10e-9
+
+
+def wake_figures(table, vdd):
+    """Figures of one wake-up; times are taken from PD's fall at the macro pin."""
+    time = table["time"]
+    pd_fall = measure.crossings(time, table["pd"], 0.5 * vdd, "fall")
+    ready_rise = measure.crossings(time, table["ready"], 0.5 * vdd, "rise")
+    if pd_fall.size != 1:
+        raise measure.MeasureError(f"PD falls {pd_fall.size} times, once expected")
+    if ready_rise.size != 1:
+        raise measure.MeasureError(f"READY rises {ready_rise.size} times, once expected")
+    since = time - pd_fall[0]
+    tank = table["tank"]
+
+    centres, amplitude = measure.envelope(since, tank, 0.0)
+    final_amplitude = amplitude[(centres >= FINAL[0]) & (centres <= FINAL[1])].mean()
+    final_freq = measure.frequency(since, tank, *FINAL)
+    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0)
+
+    settled_amplitude = measure.settled_time(centres, amplitude, final_amplitude, 0.10)
+    settled_freq = measure.settled_time(window_centres, window_freq, final_freq, 0.002)
+    if settled_amplitude is None or settled_freq is None:
+        raise measure.MeasureError("the oscillator never settles")
+    settled = max(settled_amplitude, settled_freq)
+    ready = ready_rise[0] - pd_fall[0]
+
+    after_ready = since >= ready
+    output = table["outp"] - table["outn"]
+    swings = []
+    for name in ("outp", "outn"):
+        held = table[name][after_ready]
+        _, half_swing = measure.envelope(since[after_ready], held - held.mean())
+        swings.append(2.0 * half_swing.mean())
+    return {
+        "amplitude_error_pct": measure.largest_error_pct(centres, amplitude, final_amplitude, ERRORS_FROM),
+        "frequency_error_pct": measure.largest_error_pct(window_centres, window_freq, final_freq, ERRORS_FROM),
+        "ripple_pct": measure.ripple_pct(centres, amplitude, *RIPPLE),
+        "ready_ns": 1e9 * ready,
+        "ready_after_settle_ns": 1e9 * (ready - settled),
+        "settled_ns": 1e9 * settled,
+        "output_ghz": 1e-9 * measure.frequency(since[after_ready], output[after_ready]),
+        "output_swing_pct": 100.0 * min(swings) / vdd,
+        "final_vpk": final_amplitude,
+    }
+
+
+WORST = {"amplitude_error_pct": max, "frequency_error_pct": max, "ripple_pct": max, "ready_ns": max,
+         "ready_after_settle_ns": min, "output_swing_pct": min, "settled_ns": max}
+
+
+def body():
+    folder = bench.run_folder()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    columns = ["time", "tank", "outp", "outn", "pd", "ready"]
+    runs = {code: wake_figures(measure.read_table(folder / f"wake_code{code}.txt", columns), vdd) for code in CODES}
+    for name, pick in WORST.items():
+        bench.report(name, pick(run[name] for run in runs.values()))
+    # the function row is held at mid code, where the band is placed
+    bench.report("output_ghz", runs[3]["output_ghz"])
+    for code, run in runs.items():
+        for name in ("settled_ns", "final_vpk", "output_ghz"):
+            bench.report(f"code{code}_{name}", run[name])
+
+
+if __name__ == "__main__":
+    bench.main(body)

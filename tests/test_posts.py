@@ -1,0 +1,310 @@
+import math
+
+import numpy as np
+import pytest
+
+from squall_tank import bench, post_amplitude, post_tune, post_wake
+from squall_tank.measure import MeasureError
+
+VDD = 1.2
+
+# Every waveform here is sampled at 2 ps, the coarsest step the post scripts must still handle.
+STEP = 2e-12
+
+
+def tone(time, freq, amplitude):
+    """Sine whose frequency and amplitude may change from sample to sample, with continuous phase."""
+    phase = 2.0 * np.pi * np.cumsum(np.broadcast_to(freq, time.shape)) * STEP
+    return amplitude * np.sin(phase)
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# Settled points
+
+def test_settled_point_gives_frequency_and_peak_amplitude():
+    time = np.arange(0.0, 20e-9, STEP)
+    freq, amplitude, drift = bench.settled_point(time, tone(time, 10.3e9, 0.45), 4e-9, 12e-9)
+    assert freq == pytest.approx(10.3e9, rel=1e-5)
+    assert amplitude == pytest.approx(0.45, rel=3e-3)
+    assert drift < 1e-3
+
+
+def test_settled_point_ignores_what_lies_outside_its_window():
+    time = np.arange(0.0, 20e-9, STEP)
+    inside = (time >= 4e-9) & (time < 12e-9)
+    signal = tone(time, np.where(inside, 9.8e9, 10.6e9), np.where(inside, 0.35, 0.7))
+    freq, amplitude, _ = bench.settled_point(time, signal, 4e-9, 12e-9)
+    assert freq == pytest.approx(9.8e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.35, rel=3e-3)
+
+
+@pytest.mark.parametrize("change", [1e-3, -1e-3])
+def test_settled_point_drift_of_a_frequency_step(change):
+    # Exactly 10 GHz at 2 ps puts every sample at the same phase, and the step then moves the sampled peaks by
+    # 0.13%, which reads as amplitude drift. 10.3 GHz spreads the sample phases.
+    time = np.arange(0.0, 20e-9, STEP)
+    signal = tone(time, np.where(time < 8e-9, 10.3e9, 10.3e9 * (1.0 + change)), 0.5)
+    freq, _, drift = bench.settled_point(time, signal, 4e-9, 12e-9)
+    assert drift == pytest.approx(0.1, abs=2e-3)
+    assert freq == pytest.approx(10.3e9 * (1.0 + 0.5 * change), rel=1e-4)
+
+
+def test_settled_point_drift_of_an_amplitude_step():
+    time = np.arange(0.0, 20e-9, STEP)
+    signal = tone(time, 10e9, np.where(time < 8e-9, 0.5, 0.49))
+    _, amplitude, drift = bench.settled_point(time, signal, 4e-9, 12e-9)
+    assert drift == pytest.approx(2.0, abs=0.01)
+    assert amplitude == pytest.approx(0.495, rel=3e-3)
+
+
+# Wake-up
+
+PD_FALL = 12e-9
+TIME_CONSTANT = 10e-9
+FINAL_VPK = 0.6
+
+
+def wake_table(freq=10e9, ready_at=80e-9, ripple=0.0, bump=0.0, chirp=0.0, swings=(0.8, 0.7), stop=320e-9):
+    """One wake-up with every time counted from PD's fall.
+
+    The envelope rises as 1 - exp(-t / 10 ns) and holds from 100 ns. On request it carries a 40 MHz AM ripple
+    from 100 ns, a frequency bump from 160 to 200 ns, or a frequency error that decays with 20 ns. Outputs swing
+    0.2 V before READY and the given swings after it.
+    """
+    time = np.arange(0.0, stop, STEP)
+    since = time - PD_FALL
+    running = since >= 0.0
+    held = np.clip(since, 0.0, None)
+
+    amplitude = FINAL_VPK * np.where(held < 100e-9, 1.0 - np.exp(-held / TIME_CONSTANT), 1.0)
+    amplitude *= 1.0 + np.where(held >= 100e-9, ripple * np.sin(2.0 * np.pi * 40e6 * (held - 100e-9)), 0.0)
+    bumped = (held >= 160e-9) & (held < 200e-9)
+    instant = freq * (1.0 + bump * bumped + chirp * np.exp(-held / 20e-9))
+    wave = tone(time, np.where(running, instant, 0.0), 1.0)
+    table = {"time": time, "tank": np.where(running, amplitude, 0.0) * wave}
+
+    # 50 ps edges, centred on the nominal times
+    table["pd"] = VDD * np.clip(0.5 - since / 50e-12, 0.0, 1.0)
+    table["ready"] = VDD * np.clip(0.5 + (since - ready_at) / 50e-12, 0.0, 1.0)
+
+    square = np.tanh(4.0 * wave) / np.tanh(4.0)
+    after_ready = since >= ready_at
+    for name, swing, sign in (("outp", swings[0], 1.0), ("outn", swings[1], -1.0)):
+        table[name] = 0.5 * VDD + sign * 0.5 * np.where(after_ready, swing, 0.2) * square
+    return table
+
+
+def test_wake_of_a_clean_start():
+    figures = post_wake.wake_figures(wake_table(), VDD)
+    settle = TIME_CONSTANT * math.log(10.0)
+    assert figures["final_vpk"] == pytest.approx(FINAL_VPK, rel=3e-3)
+    assert figures["settled_ns"] == pytest.approx(1e9 * settle, abs=0.15)
+    assert figures["ready_ns"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["ready_after_settle_ns"] == pytest.approx(80.0 - 1e9 * settle, abs=0.15)
+    assert figures["amplitude_error_pct"] < 0.05
+    assert figures["frequency_error_pct"] < 1e-3
+    assert figures["ripple_pct"] < 0.05
+    assert figures["output_ghz"] == pytest.approx(10.0, rel=1e-5)
+    # the smaller of the two single-ended swings, never the differential one
+    assert figures["output_swing_pct"] == pytest.approx(100.0 * 0.7 / VDD, rel=1e-3)
+
+
+def test_wake_ready_before_settling_is_negative():
+    figures = post_wake.wake_figures(wake_table(ready_at=15e-9), VDD)
+    assert figures["ready_ns"] == pytest.approx(15.0, abs=1e-3)
+    assert figures["ready_after_settle_ns"] == pytest.approx(15.0 - 1e9 * TIME_CONSTANT * math.log(10.0), abs=0.15)
+
+
+def test_wake_ripple_and_amplitude_error():
+    # 1% AM gives 2% peak to peak over the mean, and 1% against the final value
+    figures = post_wake.wake_figures(wake_table(ripple=0.01), VDD)
+    assert figures["ripple_pct"] == pytest.approx(2.0, abs=0.02)
+    assert figures["amplitude_error_pct"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_wake_frequency_error_and_output_frequency():
+    figures = post_wake.wake_figures(wake_table(bump=1e-3), VDD)
+    assert figures["frequency_error_pct"] == pytest.approx(0.1, abs=1e-3)
+    # The output is counted over whole cycles from READY (80 ns) to the end of the record (308 ns), so the 40 ns
+    # bump adds 0.1% x 40 / 228.
+    assert figures["output_ghz"] == pytest.approx(10.0 * (1.0 + 1e-3 * 40.0 / 228.0), rel=2e-5)
+    # the frequency bump alone shifts the sampled peaks of a 2 ps record by up to 0.2%
+    assert figures["ripple_pct"] < 0.3
+
+
+def test_wake_settling_set_by_frequency():
+    # A 1% error decaying with 20 ns, averaged over 10 ns windows, is within 0.2% from about 32.4 ns; the next
+    # window centre comes at most 10 ns later.
+    figures = post_wake.wake_figures(wake_table(chirp=0.01), VDD)
+    assert 32.4 < figures["settled_ns"] <= 42.5
+    assert figures["ready_after_settle_ns"] == pytest.approx(80.0 - figures["settled_ns"])
+
+
+def test_wake_output_swing_after_ready_only():
+    figures = post_wake.wake_figures(wake_table(swings=(0.9, 1.0)), VDD)
+    assert figures["output_swing_pct"] == pytest.approx(75.0, rel=1e-3)
+
+
+def test_wake_without_ready():
+    table = wake_table()
+    table["ready"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        post_wake.wake_figures(table, VDD)
+
+
+def test_wake_with_pd_falling_twice():
+    table = wake_table()
+    pulse = (table["time"] > 200e-9) & (table["time"] < 201e-9)
+    table["pd"] = np.where(pulse, VDD, table["pd"])
+    with pytest.raises(MeasureError):
+        post_wake.wake_figures(table, VDD)
+
+
+@pytest.mark.filterwarnings("ignore:Mean of empty slice", "ignore:invalid value")
+def test_wake_too_short_for_the_final_window():
+    with pytest.raises(MeasureError):
+        post_wake.wake_figures(wake_table(stop=250e-9), VDD)
+
+
+def test_wake_body_takes_the_worst_code(tmp_path, monkeypatch, capsys):
+    names = ["time", "tank", "outp", "outn", "pd", "ready"]
+    setups = {3: dict(freq=10.0e9, ready_at=60e-9, swings=(0.8, 0.8)),
+              0: dict(freq=10.4e9, ready_at=90e-9, swings=(0.75, 0.8)),
+              7: dict(freq=9.6e9, ready_at=40e-9, swings=(0.8, 0.85))}
+    for code, setup in setups.items():
+        table = wake_table(stop=314e-9, **setup)
+        write_table(tmp_path / f"wake_code{code}.txt", names, [table[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+    post_wake.body()
+    figures = printed_figures(capsys.readouterr().out)
+    settle = 1e9 * TIME_CONSTANT * math.log(10.0)
+    assert figures["ready_ns"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["ready_after_settle_ns"] == pytest.approx(40.0 - settle, abs=0.15)
+    assert figures["output_swing_pct"] == pytest.approx(100.0 * 0.75 / VDD, rel=1e-3)
+    assert figures["output_ghz"] == pytest.approx(10.0, rel=1e-5)
+    assert figures["code0_output_ghz"] == pytest.approx(10.4, rel=1e-5)
+    assert figures["code7_output_ghz"] == pytest.approx(9.6, rel=1e-5)
+    assert figures["code3_final_vpk"] == pytest.approx(FINAL_VPK, rel=3e-3)
+
+
+def test_wake_body_needs_vdd(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        bench.main(post_wake.body)
+    assert stop.value.code != 0
+
+
+# Tuning curves
+
+def tune_top_ghz(code):
+    return 10.9 - 0.15 * code
+
+
+KVCO_GHZ_PER_V = -0.25
+DRIFT_CODE, DRIFT_VT = 5, 0.6
+
+
+def write_tune_tables(folder):
+    """Eight codes, each a line of -0.25 GHz/V falling 0.15 GHz a code, with 0.2 GHz over VT 0.2 to 1.0 V.
+
+    The first 8 ns after each VT step run 50 MHz high at 1.2 times the amplitude, so a window taken too early
+    shows. One point steps its amplitude up by 1% halfway through its window.
+    """
+    time = np.arange(98e-9, 180e-9, STEP)
+    for code in range(8):
+        freq = np.full(time.shape, np.nan)
+        amplitude = np.full(time.shape, np.nan)
+        for index, vt in enumerate(bench.VT_POINTS):
+            stop = post_tune.FIRST + (index + 1) * post_tune.STEP
+            segment = (time < stop) & ((time >= stop - post_tune.STEP) | (index == 0))
+            early = segment & (time < stop - post_tune.MEASURE)
+            level = 0.5 + 0.01 * code
+            settled_freq = 1e9 * (tune_top_ghz(code) + KVCO_GHZ_PER_V * (vt - 0.2))
+            freq[segment] = settled_freq + np.where(early[segment], 50e6, 0.0)
+            amplitude[segment] = np.where(early[segment], 1.2 * level, level)
+            if (code, vt) == (DRIFT_CODE, DRIFT_VT):
+                late = segment & (time >= stop - 0.5 * post_tune.MEASURE)
+                amplitude[late] = 1.01 * level
+        write_table(folder / f"tune_code{code}.txt", ["time", "tank"], [time, tone(time, freq, amplitude)])
+
+
+def test_tune_body_figures(tmp_path, monkeypatch, capsys):
+    write_tune_tables(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    post_tune.body()
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["f_high_ghz"] == pytest.approx(10.9, abs=1e-4)
+    assert figures["f_low_ghz"] == pytest.approx(tune_top_ghz(7) - 0.2, abs=1e-4)
+    # each code spans 0.2 GHz and the next starts 0.15 GHz lower, so a quarter is shared
+    assert figures["overlap_pct"] == pytest.approx(25.0, abs=0.2)
+    assert figures["code_step_mhz"] == pytest.approx(150.0, abs=0.1)
+    assert figures["drift_pct"] == pytest.approx(1.0, abs=0.01)
+    for code in (0, 3, 7):
+        assert figures[f"kvco_code{code}_ghz_per_v"] == pytest.approx(KVCO_GHZ_PER_V, abs=1e-4)
+
+    rows = (tmp_path / "tune_curves.csv").read_text().split()
+    assert rows[0] == "code,vt_v,f_ghz,tank_vpk,drift_pct"
+    assert len(rows) == 1 + 8 * len(bench.VT_POINTS)
+    code, vt, freq, amplitude, drift = (float(word) for word in rows[1 + 5 * DRIFT_CODE + 2].split(","))
+    assert (code, vt) == (DRIFT_CODE, DRIFT_VT)
+    assert freq == pytest.approx(tune_top_ghz(DRIFT_CODE) + KVCO_GHZ_PER_V * 0.4, abs=1e-4)
+    assert amplitude == pytest.approx(0.5 * (0.55 + 1.01 * 0.55), rel=3e-3)
+    assert drift == pytest.approx(1.0, abs=0.01)
+
+
+# Band-end amplitude
+
+def write_ends_table(path, freqs, amplitudes):
+    """VT 0.2 V until 116 ns, then 1.0 V, with 0.7 V outside the measurement windows."""
+    time = np.arange(98e-9, 132e-9, STEP)
+    freq = np.where(time < 116e-9, freqs[0], freqs[1])
+    amplitude = np.full(time.shape, 0.7)
+    for (_, start, stop), level in zip(post_amplitude.POINTS, amplitudes):
+        amplitude[(time >= start) & (time < stop)] = level
+    write_table(path, ["time", "tank", "idd"], [time, tone(time, freq, amplitude), np.full(time.shape, 5e-3)])
+
+
+def test_amplitude_body_figures(tmp_path, monkeypatch, capsys):
+    write_ends_table(tmp_path / "ends_code0.txt", (10.5e9, 10.3e9), (0.52, 0.57))
+    write_ends_table(tmp_path / "ends_code7.txt", (9.7e9, 9.5e9), (0.46, 0.41))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    post_amplitude.body()
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["tank_vpk"] == pytest.approx(0.41, rel=3e-3)
+    assert figures["code7_vpk"] == pytest.approx(0.41, rel=3e-3)
+    assert figures["code0_vpk"] == pytest.approx(0.52, rel=3e-3)
+
+
+# Failures at the exit
+
+@pytest.mark.parametrize("body", [post_tune.body, post_amplitude.body])
+def test_missing_table_exits_non_zero(tmp_path, monkeypatch, body):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        bench.main(body)
+    assert stop.value.code != 0
+
+
+def test_missing_run_folder_exits_non_zero(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        bench.main(post_tune.body)
+    assert stop.value.code != 0
