@@ -5,7 +5,7 @@ squall-tank band ends: codes 0 and 7 at VT 0.2 and 1.0 V
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
 
-* Each code wakes with 40 ns of precharge, holds VT at 0.2 V until 116 ns and at 1.0 V until 132 ns.
+* Each code wakes with 30 ns of precharge, holds VT at 0.2 V until 68 ns and at 1.0 V until 76 ns.
 .param b0=0 b1=0 b2=0
 
 Vdd vdd 0 {vdd}
@@ -14,17 +14,17 @@ Vcode0 code0 0 {b0*vdd}
 Vcode1 code1 0 {b1*vdd}
 Vcode2 code2 0 {b2*vdd}
 Vpd pd 0 0
-Vpre pre_source 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
-Vvt vt 0 pwl(0 0.2 116n 0.2 116.1n 1.0)
+Vvt vt 0 pwl(0 0.2 68n 0.2 68.1n 1.0)
 
 * VT is static at each point, so the loop filter's 10 pF is left out and VT sees 1 kohm alone.
 Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=1f
 .ic v(tankp)=0.65 v(tankn)=0.55
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .save v(tankp) v(tankn) i(vdd)
-.tran 1p 132n 98n 1p
+.tran 2p 76n 60n 2p
 
 .control
 set wr_vecnames

@@ -1,71 +1,81 @@
-* Common-mode loop gain in settled oscillation, broken at VBP
-.param code=0 vtone=0 itone=0
-.param code0={code-2*floor(code/2)} code1={floor(code/2)-2*floor(code/4)} code2={floor(code/4)}
+squall-tank common-mode loop gain in settled oscillation, broken at VBP
+.include $ROOT/circuits/cap_bank.spice
+.include $ROOT/benches/loads/divider_input.spice
 
-* Stand-in for bank and varactor, harness only
-.param ctank={183f+(code-3)*13.8f} gbank={125u+code*41.7u}
-.include $ROOT/circuits/coil.spice
+* The loop is broken in the bench, so the macro is built here from its blocks exactly as the vco_core,
+* squall_tank and macro_pins levels wire them, except that VBP is split into an amplifier side and a
+* core side.
+.param b0=0 b1=0 b2=0 vtone=0 itone=0
+
+* vco_core
+Xcore tankp tankn gn1 gn2 gp1 gp2 tail vbn vbpcore pd vdd 0 core
+Xtail tail code0 code1 code2 pd vdd 0 tail_mirror
+Xbias tankp tankn gn1 gn2 gp1 gp2 vbn vbpamp pre pd vdd 0 gate_bias
+Xbank tankp tankn code0 code1 code2 pd vdd 0 cap_bank
+Xvaractor tankp tankn vt 0 varactor
+
+* squall_tank
 Xcoil tankp tankn coil
-Ctank tankp tankn {ctank}
-Gbank tankp tankn tankp tankn {gbank}
+Xbuffer tankp tankn outp outn pd vdd 0 output_buffer
+Xwires tankp tankn outp outn 0 wire_loads
 
-* Device under test, with VBP split into the amplifier side and the core side
-Xcore tankp tankn gn1 gn2 gp1 gp2 tail vbn vbpcore pd vdd vss core
-Xtail tail c0 c1 c2 pd vdd vss tail_mirror
-Xbias tankp tankn gn1 gn2 gp1 gp2 vbn vbpamp pre pd vdd vss gate_bias
+* macro_pins
+Rcode0 code0_in code0 1k
+Rcode1 code1_in code1 1k
+Rcode2 code2_in code2 1k
+Rpd pd_in pd 1k
+Rvt vt_in vt 1k
+Cvt vt 0 10p
+Xload outp outn vdd_load 0 divider_input
 
 * Loop break
-* One run injects a voltage in series, the other a current into the joint. Seven tones, each a
-* whole number of cycles in the 200 ns window, are locked in separately by the post script.
+* One run injects a voltage in series, the other a current into the joint. Five tones, each a whole
+* number of cycles in the 100 ns window from 70 ns, are locked in by the post script. The wake leaves
+* a few millivolts of drift at VBP, so each tone is 3 mV or 0.3 uA to stand well above it.
 Vamp vbpamp joint 0
-Binject vcore joint V={vtone*(sin(6.2832e6*5*(time-50n))+sin(6.2832e6*10*(time-50n))+sin(6.2832e6*15*(time-50n))+sin(6.2832e6*20*(time-50n))+sin(6.2832e6*30*(time-50n))+sin(6.2832e6*40*(time-50n))+sin(6.2832e6*60*(time-50n)))*(time>50n)}
+Binject vcore joint V={vtone}*(sin(6.2832e7*time)+sin(1.25664e8*time)+sin(1.88496e8*time)+sin(2.51327e8*time)+sin(3.76991e8*time))
 Vcoreside vcore vbpcore 0
-Bcurrent 0 joint I={itone*(sin(6.2832e6*5*(time-50n))+sin(6.2832e6*10*(time-50n))+sin(6.2832e6*15*(time-50n))+sin(6.2832e6*20*(time-50n))+sin(6.2832e6*30*(time-50n))+sin(6.2832e6*40*(time-50n))+sin(6.2832e6*60*(time-50n)))*(time>50n)}
+Bcurrent 0 joint I={itone}*(sin(6.2832e7*time)+sin(1.25664e8*time)+sin(1.88496e8*time)+sin(2.51327e8*time)+sin(3.76991e8*time))
 
-* Start near the final amplitude, so no wake sequence is needed
-.ic v(tankp)=0.9 v(tankn)=0.3
-
-* Supplies and controls
+* Pins
+* Each run wakes with 30 ns of precharge as in the tune bench.
 Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vpdsrc pdsrc 0 0
-Rpd pdsrc pd 1k
-Vpresrc presrc 0 0
-Rpre presrc pre 1k
-Vc0 c0src 0 {code0*vdd}
-Rc0 c0src c0 1k
-Vc1 c1src 0 {code1*vdd}
-Rc1 c1src c1 1k
-Vc2 c2src 0 {code2*vdd}
-Rc2 c2src c2 1k
+Vload vdd_load 0 {vdd}
+Vcode0 code0_in 0 {b0*vdd}
+Vcode1 code1_in 0 {b1*vdd}
+Vcode2 code2_in 0 {b2*vdd}
+Vpd pd_in 0 0
+Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+Rpre pre_source pre 1k
+Vvt vt_in 0 0.6
+.ic v(tankp)=0.65 v(tankn)=0.55
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .control
 set wr_vecnames
 set wr_singlescale
-save vbpamp vcore i(Vamp) i(Vcoreside) tankp tankn
-
-* The 4 ps step keeps 25 points a carrier cycle. Only averaged signals are measured here.
-foreach c 0 7
-  foreach mode voltage current
-    alterparam code = $c
-    if $mode eq voltage
-      alterparam vtone = 1m
-      alterparam itone = 0
-    else
-      alterparam vtone = 0
-      alterparam itone = 0.1u
-    end
+foreach code 0 7
+  let bit = $code % 2
+  alterparam b0 = $&bit
+  alterparam b1 = $&bit
+  alterparam b2 = $&bit
+  foreach injection 0 1
+    let vtone = 3m * (1 - $injection)
+    let itone = 0.3u * $injection
+    alterparam vtone = $&vtone
+    alterparam itone = $&itone
     reset
-    tran 4p 250n 50n 4p
-    linearize
+    save vbpamp vcore i(Vamp) i(Vcoreside)
+    tran 2p 170n 70n 2p
     let amp = v(vbpamp)
     let core = v(vcore)
     let iamp = i(Vamp)
     let icore = i(Vcoreside)
-    let tank = v(tankp) - v(tankn)
-    set table = stability_code{$c}_{$mode}.txt
-    wrdata $table amp core iamp icore tank
+    set table = stability_code{$code}_voltage.txt
+    if $injection = 1
+      set table = stability_code{$code}_current.txt
+    end
+    wrdata $table amp core iamp icore
     destroy all
   end
 end

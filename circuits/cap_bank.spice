@@ -24,6 +24,12 @@ XG2NB en2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XG2PA stack2 code_b2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XG2PB en2 pd stack2 vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
+* band placement
+* 36 fF across the tank puts code 3 at VT 0.6 V on 10.0 GHz. Two plates face opposite ways so that each
+* tank node sees one top and one bottom plate.
+XCF1 tankp tankn cap_cmim w=3.4u l=3.4u
+XCF2 tankn tankp cap_cmim w=3.4u l=3.4u
+
 * units
 XU0 tankp tankn en0 vdd vss bank_unit
 XU1 tankp tankn en1 vdd vss bank_unit

@@ -50,7 +50,10 @@ XMT2 source2 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4
 XRDEG source1 source2 vss rppd w=0.5u l=192u b=0
 XML1 sensed sensed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XML2 vbp sensed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XCC vbp vdd cap_cmim w=26u l=26u
+* The 32 kohm in series with the compensation capacitor places a zero near 5 MHz. Without it the
+* loop's phase reaches -180 deg near its 10 to 30 MHz crossover in oscillation.
+XRZ vbp zero vss rppd w=0.5u l=123u b=0
+XCC zero vdd cap_cmim w=26u l=26u
 XMOFFP vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Precharge switches

@@ -53,3 +53,105 @@ ngspice traps in the noise bench
    the current plot holds the integrated result, so the spectra are read after setplot. Running the transient
    with the resonator copy in the circuit cost a third more time, so the copy sits inside an .if that is
    switched off before the transient.
+
+Core, tail and gate bias
+------------------------
+
+Tail current 1.6 times too high
+   The tail reference rppd was sized for a 0.5 um width but placed at 1 um. It was resized for the intended
+   current.
+
+No start in a symmetric deck
+   The harness is exactly symmetric and ngspice devices make no noise in transient, so the tank never left its
+   balanced state. Benches now start the oscillation with a small current into the tank (a kick in the block
+   harness, a seeded random current of thermal-noise size in the wake bench).
+
+VBP slewing from VDD
+   VBP left VDD at about 10 V/us, so the tank was still at 0 V when the oscillation should have started. At wake
+   one amplifier input is cut off and the other tail alone pulls VBP down, so the tails went up to 40 uA a side.
+
+Weak gain during precharge
+   The antiphase gates were tied to one start node through two switch resistances, which shorts the gate
+   swing. The precharge switches are now small (1 um) transmission gates. The start gain is still weak at the
+   slow corner.
+
+Code 7 amplitude and tail headroom
+   At code 7 the amplitude collapsed to 0.41 V with the tail in triode at 0.1 V. The tail units were widened
+   three times (36/1 um) to lower their saturation voltage.
+
+Amplitude short at the planned current
+   At 0.55 to 0.85 mA the core runs nearer class AB than planned and the amplitude fell short of 0.6 V. The unit
+   current was raised 1.25 times. At the planned 43 uA a unit, code 7 gave 0.39 V.
+
+Compensation zero
+   An RC zero in the loop's compensation (2 pF with 10 kohm) lowered the margin to 7.6 deg, so the loop went back
+   to a plain 1 pF at VBP.
+
+Device vectors lost
+   Device vectors saved before a reset are dropped, so the conduction bench saw constant device data. The saves
+   now follow the reset. linearize drops them too, so the post scripts resample onto an even grid themselves.
+
+Output buffer
+-------------
+
+Stage 1 tail in triode
+   The first buffer gave 33% of VDD at the divider input. The stage 1 gate bias was only 0.72 V, which left the
+   tail with 93 mV across it, and stage 2 ran at about 0.13 mA. The bias tap moved up to about 0.85 V and the
+   tail mirror ratio and the stage 2 current were raised.
+
+Divider load
+   Stage 2 swung 0.89 V peak to peak unloaded but 0.70 V with the divider's input stage on it. The drivers grew
+   to 4 um and stage 1 runs at 0.8 mA into about 600 ohm.
+
+Swing at the slow corner
+   The supply-referenced reference loses about 35% of its current at ss, 1.08 V and 0 C, and the swing fell to
+   48.6%. A larger tail (36 um) gives 59.5% at slow for 1.93 mW at typical.
+
+Leakage fixes that cost swing
+   A longer reference switch (L = 0.4 um), tried to cut leakage, dropped 0.12 V and took the slow swing down to
+   53.7%, so it went back to 0.13 um at a cost of about 15 nA at fast. The PMOS-bias sink had the full supply
+   across it in power-down and leaked 40 nA at fast. It is now stacked with a switch that opens in power-down.
+
+Sequencer
+---------
+
+Extra clock edge
+   Gating the clock as ``refclk & ~pd`` made an extra rising edge when PD fell while REF was high, and READY came
+   at about 169 ns. The gate is now ``refclk | pd``, which holds the clock high in power-down and gives READY at
+   170 to 180 ns.
+
+d_cosim vector order
+   d_cosim puts the first node of a vector on its top bit, so REF and PD, and PRE and READY, came out swapped.
+   The nodes are listed in reverse in the d_cosim instance.
+
+Duplicated reset inverters
+   Yosys made one PD inverter for each flip-flop's reset. Running opt before abc cut the netlist from 39 to 31
+   cells.
+
+Timestep too small
+   The sequencer bench stopped at the slow corner with 'timestep too small' at 125 ns. It runs with gear
+   integration and reltol = 1e-4, which is safe there because that bench has no LC tank.
+
+Power benches
+-------------
+
+Print step capping the time step
+   The power-down bench at a 10 ps print step took 3 min 42 s, because ngspice caps the time step at the print
+   step. It prints at 1 ns with no step limit, which takes 23 s and gives the same current within 0.03%.
+
+Sequencer cells in the oscillator's run
+   The sequencer cells add about 370 devices at transistor level. In the oscillator's run at a 2 ps step a
+   single band end took about 21 minutes. The active-power bench now runs the macro and the sequencer cells in
+   separate runs of one deck and adds their powers. The cells alone need no step limit.
+
+Integration method and step
+   A probe oscillator of four sg13_lv devices read its frequency 0.13% low with gear integration at a 1 ps step
+   and 0.03% low with trapezoidal integration at 1 ps, against trapezoidal integration at 0.25 ps. Trapezoidal
+   integration at 2 ps reads 0.13% low, the same as gear at 1 ps, for half the CPU time. The oscillator benches
+   use it, so every absolute frequency they print is about 0.13% low, which is (2 pi f h)^2/12 at 10 GHz.
+
+Tune points that drift
+   The first tune bench read each VT point 2 ns after its VT step and found frequency drifting by up to 0.29%
+   inside the window. A VT step couples into the varactor gates through the channel and then decays through
+   their bias resistors, which were 21 kohm with about 370 fF on the gate (8 ns). They are now about 5 kohm, and
+   every point settles for 4 ns before its 4 ns window.

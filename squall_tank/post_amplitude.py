@@ -3,7 +3,7 @@
 from squall_tank import bench, measure
 
 # VT points of benches/endpoints.sp: (VT, window start, window stop)
-POINTS = ((0.2, 108e-9, 116e-9), (1.0, 124e-9, 132e-9))
+POINTS = ((0.2, 62e-9, 68e-9), (1.0, 70e-9, 76e-9))
 
 
 def amplitudes(folder, code):

@@ -26,18 +26,19 @@ def conduction(vds, vdsat, ids, threshold=CONDUCTING):
     return 100.0 * on.mean(), 100.0 * (on & (margin < 0.0)).mean(), margin[on].min()
 
 
-def whole_cycles(time, tank):
+def whole_cycles(time, tank, step=0.25e-12):
+    """An even time grid over the whole cycles of the tank signal."""
     edges = measure.crossings(time, tank, 0.0)
     if edges.size < 4:
         raise measure.MeasureError("fewer than three whole cycles")
-    return (time >= edges[0]) & (time < edges[-1])
+    return np.arange(edges[0], edges[-1], step)
 
 
 def code_figures(table):
-    keep = whole_cycles(table["time"], table["tank"])
-    duty, margin, triode_any = [], [], np.zeros(keep.sum(), bool)
+    grid = whole_cycles(table["time"], table["tank"])
+    duty, margin, triode_any = [], [], np.zeros(grid.size, bool)
     for device in DEVICES:
-        vds, vdsat, ids = (table[f"{device}_{name}"][keep] for name in ("vds", "vdss", "ids"))
+        vds, vdsat, ids = (np.interp(grid, table["time"], table[f"{device}_{name}"]) for name in ("vds", "vdss", "ids"))
         share, _, least = conduction(vds, vdsat, ids)
         duty.append(share)
         margin.append(least)

@@ -4,23 +4,29 @@ import numpy as np
 
 from squall_tank import bench, measure
 
-FIRST, STEP, MEASURE = 100e-9, 16e-9, 8e-9
+# schedule of benches/tune.sp
+FIRST, SETTLE, STEP, MEASURE = 50e-9, 24e-9, 8e-9, 4e-9
+PERIOD = SETTLE + len(bench.VT_POINTS) * STEP
 CODES = range(8)
 
 
-def point_windows():
+def point_windows(code):
     for index, vt in enumerate(bench.VT_POINTS):
-        stop = FIRST + (index + 1) * STEP
+        stop = FIRST + code * PERIOD + SETTLE + (index + 1) * STEP
         yield vt, stop - MEASURE, stop
 
 
 def body():
     folder = bench.run_folder()
     curves, drifts, lines = {}, [], ["code,vt_v,f_ghz,tank_vpk,drift_pct"]
+    table = measure.read_table(folder / "tune.txt", ["time", "tank", "vt"])
     for code in CODES:
-        table = measure.read_table(folder / f"tune_code{code}.txt", ["time", "tank"])
         freqs = []
-        for vt, start, stop in point_windows():
+        for vt, start, stop in point_windows(code):
+            # the VT edge at the end of the window takes 0.1 ns
+            held = table["vt"][(table["time"] > start) & (table["time"] < stop - 0.1e-9)]
+            if held.size == 0 or np.max(np.abs(held - vt)) > 0.01:
+                raise measure.MeasureError(f"VT is not held at {vt} V in the window of code {code}")
             freq, amplitude, drift = bench.settled_point(table["time"], table["tank"], start, stop)
             freqs.append(freq / 1e9)
             drifts.append(drift)

@@ -1,6 +1,7 @@
 """Wake-up from power-down: settling, ripple, READY and the output at the divider input."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -61,21 +62,22 @@ WORST = {"amplitude_error_pct": max, "frequency_error_pct": max, "ripple_pct": m
          "ready_after_settle_ns": min, "output_swing_pct": min, "settled_ns": max}
 
 
-def body():
+def body(codes=CODES):
     folder = bench.run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     columns = ["time", "tank", "outp", "outn", "pd", "ready"]
-    runs = {code: wake_figures(measure.read_table(folder / f"wake_code{code}.txt", columns), vdd) for code in CODES}
+    runs = {code: wake_figures(measure.read_table(folder / f"wake_code{code}.txt", columns), vdd) for code in codes}
     for name, pick in WORST.items():
         bench.report(name, pick(run[name] for run in runs.values()))
     # the function row is held at mid code, where the band is placed
-    bench.report("output_ghz", runs[3]["output_ghz"])
+    if 3 in runs:
+        bench.report("output_ghz", runs[3]["output_ghz"])
     for code, run in runs.items():
         for name in ("settled_ns", "final_vpk", "output_ghz"):
             bench.report(f"code{code}_{name}", run[name])
 
 
 if __name__ == "__main__":
-    bench.main(body)
+    bench.main(lambda: body(tuple(int(code) for code in sys.argv[1:]) or CODES))

@@ -220,28 +220,31 @@ KVCO_GHZ_PER_V = -0.25
 DRIFT_CODE, DRIFT_VT = 5, 0.6
 
 
-def write_tune_tables(folder):
-    """Eight codes, each a line of -0.25 GHz/V falling 0.15 GHz a code, with 0.2 GHz over VT 0.2 to 1.0 V.
+def write_tune_tables(folder, vt_slip=None):
+    """Eight codes in one record, each a line of -0.25 GHz/V falling 0.15 GHz a code, 0.2 GHz over VT 0.2 to 1.0 V.
 
-    The first 8 ns after each VT step run 50 MHz high at 1.2 times the amplitude, so a window taken too early
-    shows. One point steps its amplitude up by 1% halfway through its window.
+    The part of each VT step before its measurement window runs 50 MHz high at 1.2 times the amplitude, so a
+    window taken too early shows. One point steps its amplitude up by 1% halfway through its window.
     """
-    time = np.arange(98e-9, 180e-9, STEP)
+    time = np.arange(post_tune.FIRST + post_tune.SETTLE - 2e-9, post_tune.FIRST + 8 * post_tune.PERIOD, STEP)
+    freq = np.full(time.shape, 10e9)
+    amplitude = np.full(time.shape, 0.5)
+    vt_column = np.full(time.shape, 0.2)
     for code in range(8):
-        freq = np.full(time.shape, np.nan)
-        amplitude = np.full(time.shape, np.nan)
-        for index, vt in enumerate(bench.VT_POINTS):
-            stop = post_tune.FIRST + (index + 1) * post_tune.STEP
-            segment = (time < stop) & ((time >= stop - post_tune.STEP) | (index == 0))
-            early = segment & (time < stop - post_tune.MEASURE)
+        for index, (vt, start, stop) in enumerate(post_tune.point_windows(code)):
+            segment = (time >= stop - post_tune.STEP) & (time < stop)
+            early = segment & (time < start)
             level = 0.5 + 0.01 * code
             settled_freq = 1e9 * (tune_top_ghz(code) + KVCO_GHZ_PER_V * (vt - 0.2))
             freq[segment] = settled_freq + np.where(early[segment], 50e6, 0.0)
             amplitude[segment] = np.where(early[segment], 1.2 * level, level)
+            vt_column[segment] = vt
             if (code, vt) == (DRIFT_CODE, DRIFT_VT):
                 late = segment & (time >= stop - 0.5 * post_tune.MEASURE)
                 amplitude[late] = 1.01 * level
-        write_table(folder / f"tune_code{code}.txt", ["time", "tank"], [time, tone(time, freq, amplitude)])
+    if vt_slip is not None:
+        vt_column[np.argmin(np.abs(time - vt_slip))] += 0.2
+    write_table(folder / "tune.txt", ["time", "tank", "vt"], [time, tone(time, freq, amplitude), vt_column])
 
 
 def test_tune_body_figures(tmp_path, monkeypatch, capsys):
@@ -269,12 +272,21 @@ def test_tune_body_figures(tmp_path, monkeypatch, capsys):
     assert drift == pytest.approx(1.0, abs=0.01)
 
 
+def test_tune_refuses_a_window_where_vt_is_not_held(tmp_path, monkeypatch):
+    _, start, stop = list(post_tune.point_windows(4))[2]
+    write_tune_tables(tmp_path, vt_slip=0.5 * (start + stop))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post_tune.body()
+
+
 # Band-end amplitude
 
 def write_ends_table(path, freqs, amplitudes):
-    """VT 0.2 V until 116 ns, then 1.0 V, with 0.7 V outside the measurement windows."""
-    time = np.arange(98e-9, 132e-9, STEP)
-    freq = np.where(time < 116e-9, freqs[0], freqs[1])
+    """VT 0.2 V until the first window ends, then 1.0 V, with 0.7 V outside the measurement windows."""
+    (_, first_start, first_stop), (_, _, last_stop) = post_amplitude.POINTS
+    time = np.arange(first_start - 2e-9, last_stop, STEP)
+    freq = np.where(time < first_stop, freqs[0], freqs[1])
     amplitude = np.full(time.shape, 0.7)
     for (_, start, stop), level in zip(post_amplitude.POINTS, amplitudes):
         amplitude[(time >= start) & (time < stop)] = level

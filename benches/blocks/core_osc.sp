@@ -38,17 +38,12 @@ Rc2 c2src c2 1k
 
 .options method=gear reltol=1e-4
 .control
+set wr_vecnames
+set wr_singlescale
 save tankp tankn i(Vdd)
 tran 1p 255n 0 1p
-let vdiff = v(tankp)-v(tankn)
-meas tran idd avg i(Vdd) from=205n to=255n
-let idd_ma = -idd*1e3
-meas tran tank_vpk max vdiff from=205n to=255n
-meas tran tank_dc avg v(tankp) from=205n to=255n
-meas tran tstart when vdiff=0 rise=1 td=205n
-meas tran tend when vdiff=0 rise=401 td=205n
-let f_ghz = 400/(tend-tstart)/1e9
-print f_ghz idd_ma
-wrdata core_osc.dat vdiff
+let tank = v(tankp) - v(tankn)
+let idd = -i(Vdd)
+wrdata core_osc.txt tank idd
 .endc
 .end

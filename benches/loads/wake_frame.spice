@@ -1,0 +1,38 @@
+* Wake-up frame: macro, sequencer in d_cosim, REF and PD through kit cells
+.include $ROOT/circuits/cap_bank.spice
+.include $ROOT/circuits/vco_core.spice
+.include $ROOT/circuits/squall_tank.spice
+.include $ROOT/benches/loads/divider_input.spice
+.include $ROOT/benches/loads/macro_pins.spice
+.include $ROOT/benches/loads/sequencer_cosim.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+Vdd vdd 0 {vdd}
+Vload vdd_load 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* static code through 1 kohm, fine tune through 1 kohm and 10 pF
+Vcode0 code0 0 {b0*vdd}
+Vcode1 code1 0 {b1*vdd}
+Vcode2 code2 0 {b2*vdd}
+Vvt vt 0 0.6
+
+* REF at 100 MHz and PD falling at 16 ns, 1 ns after a REF edge, each through a kit buffer on the bench supply
+Vrefsrc refsrc 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+Rrefsrc refsrc refin 50
+Xrefdrv ref refin vbench 0 sg13g2_buf_1
+Vpdsrc pdsrc 0 pwl(0 {vdd} 16n {vdd} 16.05n 0)
+Rpdsrc pdsrc pdin 50
+Xpddrv pd pdin vbench 0 sg13g2_buf_1
+
+Xsequencer ref pd pre ready vdd 0 sequencer_cosim
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=10p
+
+* start-up noise
+* ngspice devices are silent in transient and the tank leaves power-down exactly balanced, so a seeded
+* random current of the tank's own thermal-noise size (1 uA rms in 10 ps steps) starts the oscillation.
+Inoise tankp tankn dc 0 trrandom(2 10p 0 1u 0)
+
+.options reltol=1e-4
+.save v(tankp) v(tankn) v(outp) v(outn) v(pd) v(ready)
+.tran 2p 320n 0 2p

@@ -1,0 +1,72 @@
+# squall-tank
+
+Squall-tank is a 10 GHz push-pull class-C LC VCO hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for the
+phase-locked local oscillator of a qubit-control chip. A complementary cross-coupled pair drives an off-core
+1.0 nH coil, a 3-bit switched-capacitor bank sets the coarse band and a MOS varactor tunes within it. The macro
+powers down between pulse sequences. When PD falls, a small SystemVerilog sequencer precharges the core gates to
+class-B start levels, releases them into class C and asserts READY once amplitude and frequency have settled.
+
+```
+                         VDD
+          +---------------+----------------+
+          |   PMOS pair MP1/MP2 (class C)   |  gates AC-coupled from the opposite tank node,
+          |                                 |  biased at VBP through rppd
+   TANKP -+---- coil (outside the core) ----+- TANKN
+          |  cap bank, 3 bits, 7 units      |  CODE[2:0], gated by PD
+          |  varactor pair via cap_cmim     |  VT, 0.2 to 1.0 V
+          |   NMOS pair MN1/MN2 (class C)   |  gates AC-coupled, biased at VBN through rppd
+          +---------------+-----------------+
+                          | TAIL, tail cap
+              tail mirror, legs switched by CODE, PD switch
+  gate_bias: VBN, VBP (common-mode loop on the tank), precharge switches (PRE), PD levels
+  output_buffer: TANKP/TANKN -> CML stage -> CMOS stage -> OUTP/OUTN -> divider input stage
+  sequencer: REF, PD -> PRE, READY
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | single supply |
+| VSS | ground | 0 V | substrate and return |
+| PD | input | CMOS | power-down, high is off |
+| CODE[2:0] | input | CMOS | coarse code, frequency falls as the code rises |
+| VT | analog input | 0.2 to 1.0 V | fine tune, frequency falls as VT rises |
+| REF | input | CMOS, 100 MHz | sequencer clock |
+| OUTP, OUTN | output | CMOS | differential output to the divider, both low in power-down |
+| READY | output | CMOS | high once amplitude and frequency have settled |
+| TANKP, TANKN | analog | | coil terminals of the drawn core |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and the two levels above them (vco_core, squall_tank) |
+| rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis to sg13g2 cells (rtl/rtl.mk) |
+| benches/ | ngspice benches of the whole macro; benches/blocks/ holds the block benches, benches/loads/ the divider load and shared frames |
+| squall_tank/ | Python measurements (frequency, envelope, settling, covered span, overlap) and the bench post scripts |
+| scripts/ | the Yosys-netlist to SPICE converter |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
+| tests/ | pytest tests of the measurements and post scripts; tests/cases/ holds inputs written here |
+
+## Building and testing
+
+The project needs the `signoff` command, which is installed on the design machines. It judges every bench
+against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list (signoff/pending), which CI prints.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view (the synthesised sequencer, its SPICE netlist and the d_cosim image) and runs the wake bench at typical |
+| `make check` | the test command: runs the pytest tests and then `signoff run` on every configuration in signoff/ |
+| `bash .ci/run` | what CI runs: installs the Python packages, builds from source and calls `make check` |
+| `signoff sim signoff/squall_tank.toml BENCH --corner typical` | one bench at one corner, while designing |
+
+The tools come from the design machine's image: ngspice 45 with OSDI and d_cosim, Yosys with read_slang,
+Icarus Verilog 13 and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 needs numpy, scipy, pytest and
+matplotlib, which `.ci/run` installs with pip.
