@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views wake check test signoff clean
+.PHONY: all views wake check test signoff plots clean
 
 all: views wake
 
@@ -27,6 +27,10 @@ signoff: views
 	done
 
 check: test signoff
+
+# Datasheet plots from the last full sign-off run
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py build/signoff/squall_tank/spec
 
 clean:
 	rm -rf build

@@ -9,14 +9,14 @@ squall-tank noise: Leeson estimate at code 3, VT 0.6 V
 * the tank's Q, Rp and own noise factor from .ac and .noise on the resonator alone, the channel noise
 * of the conducting pairs from .noise on one NMOS and one PMOS, and the running amplitude from a transient.
 
-* Whole macro, woken with 40 ns of precharge
+* Whole macro, woken with 30 ns of precharge
 Vdd vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
 Vcode0 code0 0 {vdd}
 Vcode1 code1 0 {vdd}
 Vcode2 code2 0 0
 Vpd pd 0 0
-Vpre pre_source 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
 Vvt vt 0 0.6
 Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=10p
@@ -69,7 +69,7 @@ Vsensep sensep 0 0 ac 0
 Hreadp readp 0 Vsensep 1
 .endif
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .control
 set wr_vecnames
 set wr_singlescale
@@ -103,7 +103,7 @@ destroy all
 alterparam resonator = 0
 reset
 save tankp tankn
-tran 1p 130n 98n 1p
+tran 2p 90n 68n 2p
 let tank = v(tankp) - v(tankn)
 wrdata noise_tran.txt tank
 .endc

@@ -30,9 +30,11 @@ XRAMP amptop nbias vss rppd w=0.5u l=140u b=0
 XMBD nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1
 XMOFFB nbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Common-mode reference, 0.525 of VDD
+* Common-mode reference, 0.514 of VDD
+* The amplifier's own offset holds the tank about 40 mV above this, which centres the swing between
+* the NMOS and PMOS saturation limits.
 XMSW3 vdd pd reftop vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XRREF1 reftop vref vss rppd w=0.5u l=91u b=0
+XRREF1 reftop vref vss rppd w=0.5u l=95.5u b=0
 XRREF2 vref vss vss rppd w=0.5u l=101u b=0
 
 * Tank sense, 100 kohm each side

@@ -7,10 +7,10 @@ XRREF refsupply mirror vss rppd w=1u l=51u b=0
 XMDIODE mirror mirror vss vss sg13_lv_nmos w=36u l=1u ng=6
 XMOFF mirror pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Base leg, 8 units
+* Base leg, 10 units
 * The tail is kept this small so the tank settles near 0.55 V peak at typical, where no core device
 * enters triode. More current raises the amplitude and drives the core into triode at its peaks.
-XMBASE tail mirror vss vss sg13_lv_nmos w=288u l=1u ng=48
+XMBASE tail mirror vss vss sg13_lv_nmos w=360u l=1u ng=60
 
 * Code legs, 1, 2 and 4 units
 XMBIT0 tail gate0 vss vss sg13_lv_nmos w=36u l=1u ng=6

@@ -9,7 +9,7 @@ from squall_tank import bench, measure
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
-SETTLED = (110e-9, 130e-9)
+SETTLED = (70e-9, 90e-9)
 
 
 def leeson_dbc(offset, f0, q, rp, amplitude, noise_factor, temp_k):

@@ -8,6 +8,8 @@ import numpy as np
 from squall_tank import bench, measure
 
 CODES = (3, 0, 7)
+# benches/wake_ends.sp: code 0 before this time, code 7 after it
+ENDS_SPLIT = 345e-9
 FINAL = (250e-9, 300e-9)
 ERRORS_FROM = 150e-9
 RIPPLE = (150e-9, 250e-9)
@@ -26,10 +28,11 @@ def wake_figures(table, vdd):
     since = time - pd_fall[0]
     tank = table["tank"]
 
-    centres, amplitude = measure.envelope(since, tank, 0.0)
+    # every figure is taken up to the end of the final window, so a record may go on past it
+    centres, amplitude = measure.envelope(since, tank, 0.0, FINAL[1])
     final_amplitude = amplitude[(centres >= FINAL[0]) & (centres <= FINAL[1])].mean()
     final_freq = measure.frequency(since, tank, *FINAL)
-    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0)
+    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, FINAL[1])
 
     settled_amplitude = measure.settled_time(centres, amplitude, final_amplitude, 0.10)
     settled_freq = measure.settled_time(window_centres, window_freq, final_freq, 0.002)
@@ -38,7 +41,7 @@ def wake_figures(table, vdd):
     settled = max(settled_amplitude, settled_freq)
     ready = ready_rise[0] - pd_fall[0]
 
-    after_ready = since >= ready
+    after_ready = (since >= ready) & (since <= FINAL[1])
     output = table["outp"] - table["outn"]
     swings = []
     for name in ("outp", "outn"):
@@ -62,13 +65,37 @@ WORST = {"amplitude_error_pct": max, "frequency_error_pct": max, "ripple_pct": m
          "ready_after_settle_ns": min, "output_swing_pct": min, "settled_ns": max}
 
 
-def body(codes=CODES):
-    folder = bench.run_folder()
+COLUMNS = ["time", "tank", "outp", "outn", "pd", "ready"]
+
+
+def supply():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise measure.MeasureError("SIGNOFF_VDD is not set")
-    columns = ["time", "tank", "outp", "outn", "pd", "ready"]
-    runs = {code: wake_figures(measure.read_table(folder / f"wake_code{code}.txt", columns), vdd) for code in codes}
+    return vdd
+
+
+def split_ends(table, split=ENDS_SPLIT):
+    """The two wake-ups of benches/wake_ends.sp, code 0 before split and code 7 after it."""
+    early = table["time"] < split
+    return {0: {name: column[early] for name, column in table.items()},
+            7: {name: column[~early] for name, column in table.items()}}
+
+
+def body(codes=CODES):
+    folder = bench.run_folder()
+    vdd = supply()
+    tables = {code: measure.read_table(folder / f"wake_code{code}.txt", COLUMNS) for code in codes}
+    report_runs({code: wake_figures(table, vdd) for code, table in tables.items()})
+
+
+def body_ends():
+    vdd = supply()
+    tables = split_ends(measure.read_table(bench.run_folder() / "wake_ends.txt", COLUMNS))
+    report_runs({code: wake_figures(table, vdd) for code, table in tables.items()})
+
+
+def report_runs(runs):
     for name, pick in WORST.items():
         bench.report(name, pick(run[name] for run in runs.values()))
     # the function row is held at mid code, where the band is placed
@@ -80,4 +107,7 @@ def body(codes=CODES):
 
 
 if __name__ == "__main__":
-    bench.main(lambda: body(tuple(int(code) for code in sys.argv[1:]) or CODES))
+    if sys.argv[1:] == ["ends"]:
+        bench.main(body_ends)
+    else:
+        bench.main(lambda: body(tuple(int(code) for code in sys.argv[1:]) or CODES))

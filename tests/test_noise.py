@@ -91,7 +91,7 @@ def run_folder(tmp_path, monkeypatch):
     probe = np.linspace(8e9, 12e9, 5)
     density = np.full(probe.shape, math.sqrt(FOUR_KT * 4e-3))
     write(tmp_path / "noise_probe_id.txt", ["frequency", "nmos_noise", "pmos_noise"], [probe, density, density])
-    time = np.arange(98e-9, 130e-9, 1e-12)
+    time = np.arange(post_noise.SETTLED[0] - 2e-9, post_noise.SETTLED[1], 1e-12)
     write(tmp_path / "noise_tran.txt", ["time", "tank"], [time, 0.6 * np.sin(2 * np.pi * 10e9 * time)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", str(TEMP_K - 273.15))

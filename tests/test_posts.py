@@ -320,3 +320,26 @@ def test_missing_run_folder_exits_non_zero(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         bench.main(post_tune.body)
     assert stop.value.code != 0
+
+
+def test_wake_ends_splits_two_wake_ups(tmp_path, monkeypatch, capsys):
+    # Code 0 wakes first and is powered down again before the split; a garbage tail after 300 ns from PD must
+    # not reach any figure. Code 7 wakes after the split with a later READY.
+    first = wake_table(ready_at=80e-9, stop=post_wake.ENDS_SPLIT)
+    beyond = first["time"] - PD_FALL > 320e-9
+    first["tank"][beyond] = 0.0
+    second = wake_table(freq=9.0e9, ready_at=120e-9, swings=(0.8, 0.76), stop=330e-9)
+    second["time"] = second["time"] + post_wake.ENDS_SPLIT + 2e-9
+    names = ["time", "tank", "outp", "outn", "pd", "ready"]
+    columns = [np.concatenate((first[name], second[name])) for name in names]
+    write_table(tmp_path / "wake_ends.txt", names, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+    post_wake.body_ends()
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["ready_ns"] == pytest.approx(120.0, abs=1e-3)
+    assert figures["amplitude_error_pct"] < 0.5
+    assert figures["code0_output_ghz"] == pytest.approx(10.0, rel=1e-5)
+    assert figures["code7_output_ghz"] == pytest.approx(9.0, rel=1e-5)
+    assert "output_ghz" not in figures

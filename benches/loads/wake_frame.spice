@@ -11,17 +11,14 @@ Vdd vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* static code through 1 kohm, fine tune through 1 kohm and 10 pF
-Vcode0 code0 0 {b0*vdd}
-Vcode1 code1 0 {b1*vdd}
-Vcode2 code2 0 {b2*vdd}
+* fine tune through 1 kohm and 10 pF; the deck sets CODE and PD at pdsrc
 Vvt vt 0 0.6
 
-* REF at 100 MHz and PD falling at 16 ns, 1 ns after a REF edge, each through a kit buffer on the bench supply
+* REF at 100 MHz with rising edges at 5 ns and every 10 ns after, REF and PD through kit buffers on the
+* bench supply
 Vrefsrc refsrc 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 Rrefsrc refsrc refin 50
 Xrefdrv ref refin vbench 0 sg13g2_buf_1
-Vpdsrc pdsrc 0 pwl(0 {vdd} 16n {vdd} 16.05n 0)
 Rpdsrc pdsrc pdin 50
 Xpddrv pd pdin vbench 0 sg13g2_buf_1
 
@@ -35,4 +32,3 @@ Inoise tankp tankn dc 0 trrandom(2 10p 0 1u 0)
 
 .options reltol=1e-4
 .save v(tankp) v(tankn) v(outp) v(outn) v(pd) v(ready)
-.tran 2p 320n 0 2p
