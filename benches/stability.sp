@@ -30,12 +30,12 @@ Xload outp outn vdd_load 0 divider_input
 
 * Loop break
 * One run injects a voltage in series, the other a current into the joint. Five tones, each a whole
-* number of cycles in the 100 ns window from 70 ns, are locked in by the post script. The wake leaves
+* number of cycles in the 80 ns window from 70 ns (12.5 to 75 MHz), are locked in by the post script. The wake leaves
 * a few millivolts of drift at VBP, so each tone is 3 mV or 0.3 uA to stand well above it.
 Vamp vbpamp joint 0
-Binject vcore joint V={vtone}*(sin(6.2832e7*time)+sin(1.25664e8*time)+sin(1.88496e8*time)+sin(2.51327e8*time)+sin(3.76991e8*time))
+Binject vcore joint V={vtone}*(sin(7.85398e7*time)+sin(1.570796e8*time)+sin(2.356194e8*time)+sin(3.141593e8*time)+sin(4.712389e8*time))
 Vcoreside vcore vbpcore 0
-Bcurrent 0 joint I={itone}*(sin(6.2832e7*time)+sin(1.25664e8*time)+sin(1.88496e8*time)+sin(2.51327e8*time)+sin(3.76991e8*time))
+Bcurrent 0 joint I={itone}*(sin(7.85398e7*time)+sin(1.570796e8*time)+sin(2.356194e8*time)+sin(3.141593e8*time)+sin(4.712389e8*time))
 
 * Pins
 * Each run wakes with 30 ns of precharge as in the tune bench.
@@ -66,7 +66,7 @@ foreach code 0 7
     alterparam itone = $&itone
     reset
     save vbpamp vcore i(Vamp) i(Vcoreside)
-    tran 2p 170n 70n 2p
+    tran 2p 150n 70n 2p
     let amp = v(vbpamp)
     let core = v(vcore)
     let iamp = i(Vamp)

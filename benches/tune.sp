@@ -5,10 +5,10 @@ squall-tank tune: every code against VT
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
 
-* The macro wakes once with 30 ns of precharge. From 50 ns the code counts up every 64 ns. Each code first
-* settles for 24 ns at VT 0.2 V, then VT climbs through its five points, 8 ns each, so every point is read
+* The macro wakes once with 30 ns of precharge. From 50 ns the code counts up every 51 ns. Each code first
+* settles for 16 ns at VT 0.2 V, then VT climbs through its five points, 7 ns each, so every point is read
 * from the bias that the macro itself settled to.
-.param first=50n settle=24n point=8n
+.param first=50n settle=16n point=7n
 .param period={settle+5*point} edge=0.1n
 
 Vdd vdd 0 {vdd}

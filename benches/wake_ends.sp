@@ -1,14 +1,14 @@
 squall-tank wake at the band's end codes 0 and 7, VT 0.6 V
 .include $ROOT/benches/loads/wake_frame.spice
 
-* Code 0 wakes when PD falls at 16 ns. PD rises again at 340 ns, the code moves to 7 while the macro is
-* down, and PD falls at 366 ns, 1 ns after a REF edge, so the second wake also shows that a PD pulse
-* starts the sequence again from power-down.
-Vcode0 code0 0 pwl(0 0 350n 0 350.1n {vdd})
-Vcode1 code1 0 pwl(0 0 350n 0 350.1n {vdd})
-Vcode2 code2 0 pwl(0 0 350n 0 350.1n {vdd})
-Vpdsrc pdsrc 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 340n 0 340.05n {vdd} 366n {vdd} 366.05n 0)
-.tran 2p 686n 0 2p
+* Code 0 wakes when PD falls at 16 ns. PD rises again at 256 ns, the code moves to 7 while the macro is
+* down, and PD falls at 286 ns, 1 ns after a REF edge, so the second wake also shows that a PD pulse
+* starts the sequence again from power-down. Each wake is read to 240 ns after PD falls.
+Vcode0 code0 0 pwl(0 0 260n 0 260.1n {vdd})
+Vcode1 code1 0 pwl(0 0 260n 0 260.1n {vdd})
+Vcode2 code2 0 pwl(0 0 260n 0 260.1n {vdd})
+Vpdsrc pdsrc 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 256n 0 256.05n {vdd} 286n {vdd} 286.05n 0)
+.tran 2p 526n 0 2p
 
 .control
 set wr_vecnames

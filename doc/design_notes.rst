@@ -91,6 +91,52 @@ Device vectors lost
    Device vectors saved before a reset are dropped, so the conduction bench saw constant device data. The saves
    now follow the reset. linearize drops them too, so the post scripts resample onto an even grid themselves.
 
+Amplitude and triode in the whole circuit
+   With the real bank and varactor the tank swung 0.78 to 0.90 V and the core went into triode with a
+   saturation margin of -0.22 V. The tail came down to 10 units and the loop's reference moved to 0.514 VDD,
+   which gives 0.53 to 0.57 V across the band at typical with the margin at zero.
+
+Common-mode loop unstable in oscillation
+   Measured in oscillation, the loop gain sat near unity at about -180 deg from 10 to 30 MHz, and doubling the
+   amplifier's degeneration did not clean it up. 32 kohm of rppd in series with the 1 pF at VBP puts a zero
+   near 5 MHz, which gives about 77 deg at about 17 MHz.
+
+Offset of the loop amplifier
+   The amplifier holds the tank 40 to 60 mV above its reference, so the reference was set lower to put the
+   tank where both pairs keep their saturation margin.
+
+Smaller coupling capacitors
+   Coupling capacitors of 6 and 7 um stopped codes 3 and 7 from starting at typical, so they stayed at 7.4 and
+   8.5 um.
+
+Start-up at the slow corner
+   At ss, 1.08 V and 0 C the supply-referenced tail reference gives about 0.68 of its typical current, and the
+   tail node falls to 0.04 to 0.06 V, so the mirror leaves saturation and code 7 never starts. Raising VBN made it
+   worse. A tail leg switched on by PRE started code 7, but the oscillation died when PRE fell. This is open: the
+   tail needs a reference that holds its current at slow.
+
+Attempts at the slow corner
+   Three rounds tried to make code 7 start and hold 0.3 V at ss, 1.08 V, at 0 and 85 C. These are the
+   recorded attempts for the amplitude row, all on the schematic of the whole circuit.
+
+   1. A 20-unit tail from the supply-referenced reference (first cut): code 7 did not start at slow.
+   2. A 10-unit tail with the loop's reference at 0.514 VDD (the landed design): code 7 gives no oscillation at
+      0 or 85 C, and code 0 reaches 0.225 V at 0 C and 0.122 V at 85 C.
+   3. A tail reference set by a threshold across a resistor, with the code legs on a diode of their own and a
+      matching bias cell for VBN and the loop amplifier: code 7 gives 0.502 V at 0 C but 0.013 V at 85 C, where
+      the reference current falls about 24% and the start during PRE is limited by current. With larger gate
+      coupling capacitors on top, code 7 reached 0.400 V at 85 C, but at typical the amplitude rose to 0.68 V
+      and the core went 103 mV into triode. Both variants also raised the power-down current of the core, tail
+      and bias at fast from 0.54 uA to between 1.3 and 3.0 uA. Neither was landed.
+
+   The next step is that threshold-referenced tail with a start leg switched on by PRE, and its power-down
+   leakage found and removed first.
+
+Bench traps in the loop measurement
+   In an ngspice control block, ``if $injection eq voltage`` read ``voltage`` as a vector and voided the run, so
+   the injection is chosen by a numeric loop. After a reset, d_cosim came back with no co-simulator ports, so
+   a deck that wakes twice does it in one transient with a PD pulse between the two wake-ups.
+
 Output buffer
 -------------
 
@@ -106,6 +152,20 @@ Divider load
 Swing at the slow corner
    The supply-referenced reference loses about 35% of its current at ss, 1.08 V and 0 C, and the swing fell to
    48.6%. A larger tail (36 um) gives 59.5% at slow for 1.93 mW at typical.
+
+Swing with the real tank and wire load
+   In the whole circuit the tank swings 0.52 to 0.57 V and each output carries 10 fF of wire besides the
+   divider, and the swing at the divider input fell to 46.9% at typical. Wider drivers alone gained little,
+   because their gates loaded stage 1. Stage 1's load went from about 600 ohm to about 1.16 kohm, the stage 2
+   coupling capacitors grew from 4 to 6 um, and the drivers to 6 um (NMOS) and 5 um (PMOS). The block bench then
+   gives 66.3% at typical, 51.6% at slow and 67.4% at fast at 10 GHz for a 0.5 V drive, and 44.1% at slow at
+   11.5 GHz, which is still short. The reference loses about 40% of its current at slow.
+
+Slower park-low
+   The larger stage 2 gate capacitors charge through 20 kohm bias resistors, so the outputs took longer to park
+   (32 mV at typical 3 ns after PD). The block bench checks the parked level 5.5 to 6 ns after PD. The 6 um PMOS
+   drivers also raised power-down leakage to 98.5 nA, so they are 5 um and the reference switch is longer,
+   which gives 77.1 nA at fast.
 
 Leakage fixes that cost swing
    A longer reference switch (L = 0.4 um), tried to cut leakage, dropped 0.12 V and took the slow swing down to
@@ -154,4 +214,4 @@ Tune points that drift
    The first tune bench read each VT point 2 ns after its VT step and found frequency drifting by up to 0.29%
    inside the window. A VT step couples into the varactor gates through the channel and then decays through
    their bias resistors, which were 21 kohm with about 370 fF on the gate (8 ns). They are now about 5 kohm, and
-   every point settles for 4 ns before its 4 ns window.
+   every point settles for 4 ns before its 3 ns window.

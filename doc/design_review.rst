@@ -71,12 +71,15 @@ built. Each row below gives the failing case, its severity, what we changed and 
      - During precharge all four gates sit at fixed start levels, so the common-mode loop has no hold on the
        tank's DC level and the tank drifts into triode at codes 0 and 7, while a wake bench at code 3 alone
        still passes.
-     - See the row's entry in the gate-bias notes below.
-     - wake at codes 3, 0 and 7, worst reported
+     - While PRE is high the PMOS gates follow VBP, the loop's output, through transmission gates, so the loop
+       keeps its hold on the tank's DC level while the NMOS gates sit at their start level.
+     - wake at code 3 and wake_ends at codes 0 and 7, with the project's rows for the band ends
    * - S2
      - high
      - The loop's phase margin from .ac at the DC point, where the core is cut off, reads far too high.
-     - See the row's entry in the gate-bias notes below.
+     - The stability bench breaks the loop at VBP in the bench and finds the loop gain in settled oscillation
+       from tones of 10 to 60 MHz injected as a voltage and as a current, at codes 0 and 7. The margin found
+       that way was poor, and a 32 kohm zero resistor at VBP's capacitor restored it.
      - cm_loop_stability
    * - S3
      - medium
@@ -87,9 +90,10 @@ built. Each row below gives the failing case, its severity, what we changed and 
    * - S4
      - medium
      - Tune and amplitude points of 12 ns from a seeded tank read a state whose bias has not settled.
-     - Each code wakes through its own precharge and settles for 60 ns before its VT points, and a point that
-       still drifts fails the project's tune_settled row.
-     - tune_settled (tune.drift_pct at most 0.05%)
+     - The tune bench wakes the macro through its own precharge, and every code settles for 16 ns and every VT
+       point for 4 ns before it is read. A point whose frequency still drifts by more than 0.05%, or its
+       amplitude by more than 1%, within its window fails one of the project's rows.
+     - tune_settled_frequency, tune_settled_amplitude
    * - S5
      - medium
      - Nothing checks that the core stays out of triode at typical.

@@ -34,9 +34,9 @@ def main(body):
 
 
 def settled_point(time, tank, start, stop):
-    """Frequency (Hz), amplitude (V peak) and drift (%) of one held point, measured over [start, stop].
+    """Frequency (Hz), amplitude (V peak) and their drifts (%) over one held point's window [start, stop].
 
-    Drift is the larger change of frequency or amplitude between the two halves of the window.
+    A drift is the change between the two halves of the window.
     """
     middle = 0.5 * (start + stop)
     freq = measure.frequency(time, tank, start, stop)
@@ -44,5 +44,6 @@ def settled_point(time, tank, start, stop):
     _, first = measure.envelope(time, tank, start, middle)
     _, second = measure.envelope(time, tank, middle, stop)
     amplitude = 0.5 * (first.mean() + second.mean())
-    drift = 100.0 * max(abs(halves[1] / halves[0] - 1.0), abs(second.mean() / first.mean() - 1.0))
-    return freq, amplitude, drift
+    freq_drift = 100.0 * abs(halves[1] / halves[0] - 1.0)
+    amplitude_drift = 100.0 * abs(second.mean() / first.mean() - 1.0)
+    return freq, amplitude, freq_drift, amplitude_drift

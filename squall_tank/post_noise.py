@@ -72,7 +72,7 @@ def body():
     temp_k = temperature()
 
     running = measure.read_table(folder / "noise_tran.txt", ["time", "tank"])
-    f_run, amplitude, _ = bench.settled_point(running["time"], running["tank"], *SETTLED)
+    f_run, amplitude, _, _ = bench.settled_point(running["time"], running["tank"], *SETTLED)
 
     sweep = measure.read_table(folder / "noise_tank_z.txt", ["frequency", "zreal", "zimag"])
     impedance = sweep["zreal"] + 1j * sweep["zimag"]

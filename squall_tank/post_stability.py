@@ -5,8 +5,8 @@ import numpy as np
 from squall_tank import bench, measure
 
 CODES = (0, 7)
-TONES = np.array([10e6, 20e6, 30e6, 40e6, 60e6])
-WINDOW = (70e-9, 170e-9)
+TONES = np.array([12.5e6, 25e6, 37.5e6, 50e6, 75e6])
+WINDOW = (70e-9, 150e-9)
 
 
 def phasors(time, signal, tones=TONES, start=WINDOW[0], stop=WINDOW[1]):

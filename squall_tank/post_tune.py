@@ -5,7 +5,7 @@ import numpy as np
 from squall_tank import bench, measure
 
 # schedule of benches/tune.sp
-FIRST, SETTLE, STEP, MEASURE = 50e-9, 24e-9, 8e-9, 4e-9
+FIRST, SETTLE, STEP, MEASURE = 50e-9, 16e-9, 7e-9, 3e-9
 PERIOD = SETTLE + len(bench.VT_POINTS) * STEP
 CODES = range(8)
 
@@ -18,7 +18,8 @@ def point_windows(code):
 
 def body():
     folder = bench.run_folder()
-    curves, drifts, lines = {}, [], ["code,vt_v,f_ghz,tank_vpk,drift_pct"]
+    curves, freq_drifts, amplitude_drifts = {}, [], []
+    lines = ["code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct"]
     table = measure.read_table(folder / "tune.txt", ["time", "tank", "vt"])
     for code in CODES:
         freqs = []
@@ -27,10 +28,11 @@ def body():
             held = table["vt"][(table["time"] > start) & (table["time"] < stop - 0.1e-9)]
             if held.size == 0 or np.max(np.abs(held - vt)) > 0.01:
                 raise measure.MeasureError(f"VT is not held at {vt} V in the window of code {code}")
-            freq, amplitude, drift = bench.settled_point(table["time"], table["tank"], start, stop)
+            freq, amplitude, freq_drift, amplitude_drift = bench.settled_point(table["time"], table["tank"], start, stop)
             freqs.append(freq / 1e9)
-            drifts.append(drift)
-            lines.append(f"{code},{vt},{freq / 1e9:.6f},{amplitude:.4f},{drift:.4f}")
+            freq_drifts.append(freq_drift)
+            amplitude_drifts.append(amplitude_drift)
+            lines.append(f"{code},{vt},{freq / 1e9:.6f},{amplitude:.4f},{freq_drift:.4f},{amplitude_drift:.4f}")
         curves[code] = (np.array(bench.VT_POINTS), np.array(freqs))
     (folder / "tune_curves.csv").write_text("\n".join(lines) + "\n")
 
@@ -39,7 +41,8 @@ def body():
     bench.report("f_high_ghz", high)
     bench.report("overlap_pct", measure.overlap_pct(curves, vt_span=0.8))
     bench.report("code_step_mhz", 1e3 * measure.code_step(curves))
-    bench.report("drift_pct", max(drifts))
+    bench.report("freq_drift_pct", max(freq_drifts))
+    bench.report("amplitude_drift_pct", max(amplitude_drifts))
     for code in (0, 3, 7):
         vt, freq = curves[code]
         bench.report(f"kvco_code{code}_ghz_per_v", float(np.polyfit(vt, freq, 1)[0]))

@@ -8,15 +8,17 @@ import numpy as np
 from squall_tank import bench, measure
 
 CODES = (3, 0, 7)
-# benches/wake_ends.sp: code 0 before this time, code 7 after it
-ENDS_SPLIT = 345e-9
+# benches/wake_ends.sp: code 0 before the split, code 7 after it, each read to 240 ns after PD falls
+ENDS_SPLIT = 270e-9
+ENDS_FINAL = (200e-9, 230e-9)
+ENDS_RIPPLE = (150e-9, 200e-9)
 FINAL = (250e-9, 300e-9)
 ERRORS_FROM = 150e-9
 RIPPLE = (150e-9, 250e-9)
 WINDOW = 10e-9
 
 
-def wake_figures(table, vdd):
+def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
     """Figures of one wake-up; times are taken from PD's fall at the macro pin."""
     time = table["time"]
     pd_fall = measure.crossings(time, table["pd"], 0.5 * vdd, "fall")
@@ -29,10 +31,10 @@ def wake_figures(table, vdd):
     tank = table["tank"]
 
     # every figure is taken up to the end of the final window, so a record may go on past it
-    centres, amplitude = measure.envelope(since, tank, 0.0, FINAL[1])
-    final_amplitude = amplitude[(centres >= FINAL[0]) & (centres <= FINAL[1])].mean()
-    final_freq = measure.frequency(since, tank, *FINAL)
-    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, FINAL[1])
+    centres, amplitude = measure.envelope(since, tank, 0.0, final[1])
+    final_amplitude = amplitude[(centres >= final[0]) & (centres <= final[1])].mean()
+    final_freq = measure.frequency(since, tank, *final)
+    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, final[1])
 
     settled_amplitude = measure.settled_time(centres, amplitude, final_amplitude, 0.10)
     settled_freq = measure.settled_time(window_centres, window_freq, final_freq, 0.002)
@@ -41,7 +43,7 @@ def wake_figures(table, vdd):
     settled = max(settled_amplitude, settled_freq)
     ready = ready_rise[0] - pd_fall[0]
 
-    after_ready = (since >= ready) & (since <= FINAL[1])
+    after_ready = (since >= ready) & (since <= final[1])
     output = table["outp"] - table["outn"]
     swings = []
     for name in ("outp", "outn"):
@@ -51,7 +53,7 @@ def wake_figures(table, vdd):
     return {
         "amplitude_error_pct": measure.largest_error_pct(centres, amplitude, final_amplitude, ERRORS_FROM),
         "frequency_error_pct": measure.largest_error_pct(window_centres, window_freq, final_freq, ERRORS_FROM),
-        "ripple_pct": measure.ripple_pct(centres, amplitude, *RIPPLE),
+        "ripple_pct": measure.ripple_pct(centres, amplitude, *ripple),
         "ready_ns": 1e9 * ready,
         "ready_after_settle_ns": 1e9 * (ready - settled),
         "settled_ns": 1e9 * settled,
@@ -92,7 +94,7 @@ def body(codes=CODES):
 def body_ends():
     vdd = supply()
     tables = split_ends(measure.read_table(bench.run_folder() / "wake_ends.txt", COLUMNS))
-    report_runs({code: wake_figures(table, vdd) for code, table in tables.items()})
+    report_runs({code: wake_figures(table, vdd, ENDS_FINAL, ENDS_RIPPLE) for code, table in tables.items()})
 
 
 def report_runs(runs):

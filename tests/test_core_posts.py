@@ -49,13 +49,13 @@ def test_conduction_refuses_unequal_columns():
 
 def test_phasors_find_amplitude_and_phase_of_each_tone():
     time = np.linspace(0.0, 300e-9, 30001)
-    signal = 0.7 + 2e-3 * np.cos(2 * np.pi * 10e6 * time - 0.5) + 1e-3 * np.cos(2 * np.pi * 40e6 * time + 1.0)
+    signal = 0.7 + 2e-3 * np.cos(2 * np.pi * 12.5e6 * time - 0.5) + 1e-3 * np.cos(2 * np.pi * 50e6 * time + 1.0)
     values = post_stability.phasors(time, signal)
     tones = list(post_stability.TONES)
-    assert abs(values[tones.index(10e6)]) == pytest.approx(2e-3, rel=1e-3)
-    assert np.angle(values[tones.index(10e6)]) == pytest.approx(-0.5, abs=1e-3)
-    assert abs(values[tones.index(40e6)]) == pytest.approx(1e-3, rel=1e-3)
-    assert abs(values[tones.index(20e6)]) < 1e-6
+    assert abs(values[tones.index(12.5e6)]) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(values[tones.index(12.5e6)]) == pytest.approx(-0.5, abs=1e-3)
+    assert abs(values[tones.index(50e6)]) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(values[tones.index(25e6)]) < 1e-6
 
 
 def test_phasors_refuse_a_short_table():
@@ -77,15 +77,15 @@ def single_pole_integrator(tones, crossover, extra_lag_deg):
 
 def test_phase_margin_of_integrator_with_extra_lag():
     tones = post_stability.TONES
-    margin, crossover = post_stability.phase_margin(tones, single_pole_integrator(tones, 12e6, 30.0))
+    margin, crossover = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 30.0))
     assert margin == pytest.approx(60.0, abs=0.5)
-    assert crossover == pytest.approx(12e6, rel=0.02)
+    assert crossover == pytest.approx(20e6, rel=0.02)
 
 
 def test_phase_margin_tells_lag_apart():
     tones = post_stability.TONES
-    small, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 12e6, 10.0))
-    large, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 12e6, 70.0))
+    small, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 10.0))
+    large, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 70.0))
     assert small > large
 
 
@@ -97,5 +97,5 @@ def test_phase_margin_refuses_a_gain_that_never_crosses_unity():
 
 def test_phase_margin_is_wrapped_into_one_turn():
     tones = post_stability.TONES
-    margin, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 12e6, 30.0 - 360.0))
+    margin, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 30.0 - 360.0))
     assert margin == pytest.approx(60.0, abs=0.5)

@@ -36,37 +36,38 @@ def printed_figures(text):
 
 def test_settled_point_gives_frequency_and_peak_amplitude():
     time = np.arange(0.0, 20e-9, STEP)
-    freq, amplitude, drift = bench.settled_point(time, tone(time, 10.3e9, 0.45), 4e-9, 12e-9)
+    freq, amplitude, freq_drift, amplitude_drift = bench.settled_point(time, tone(time, 10.3e9, 0.45), 4e-9, 12e-9)
     assert freq == pytest.approx(10.3e9, rel=1e-5)
     assert amplitude == pytest.approx(0.45, rel=3e-3)
-    assert drift < 1e-3
+    assert freq_drift < 1e-3
+    assert amplitude_drift < 1e-3
 
 
 def test_settled_point_ignores_what_lies_outside_its_window():
     time = np.arange(0.0, 20e-9, STEP)
     inside = (time >= 4e-9) & (time < 12e-9)
     signal = tone(time, np.where(inside, 9.8e9, 10.6e9), np.where(inside, 0.35, 0.7))
-    freq, amplitude, _ = bench.settled_point(time, signal, 4e-9, 12e-9)
+    freq, amplitude, _, _ = bench.settled_point(time, signal, 4e-9, 12e-9)
     assert freq == pytest.approx(9.8e9, rel=1e-4)
     assert amplitude == pytest.approx(0.35, rel=3e-3)
 
 
 @pytest.mark.parametrize("change", [1e-3, -1e-3])
 def test_settled_point_drift_of_a_frequency_step(change):
-    # Exactly 10 GHz at 2 ps puts every sample at the same phase, and the step then moves the sampled peaks by
-    # 0.13%, which reads as amplitude drift. 10.3 GHz spreads the sample phases.
     time = np.arange(0.0, 20e-9, STEP)
     signal = tone(time, np.where(time < 8e-9, 10.3e9, 10.3e9 * (1.0 + change)), 0.5)
-    freq, _, drift = bench.settled_point(time, signal, 4e-9, 12e-9)
-    assert drift == pytest.approx(0.1, abs=2e-3)
+    freq, _, freq_drift, amplitude_drift = bench.settled_point(time, signal, 4e-9, 12e-9)
+    assert freq_drift == pytest.approx(0.1, abs=2e-3)
+    assert amplitude_drift < 0.01
     assert freq == pytest.approx(10.3e9 * (1.0 + 0.5 * change), rel=1e-4)
 
 
 def test_settled_point_drift_of_an_amplitude_step():
     time = np.arange(0.0, 20e-9, STEP)
     signal = tone(time, 10e9, np.where(time < 8e-9, 0.5, 0.49))
-    _, amplitude, drift = bench.settled_point(time, signal, 4e-9, 12e-9)
-    assert drift == pytest.approx(2.0, abs=0.01)
+    _, amplitude, freq_drift, amplitude_drift = bench.settled_point(time, signal, 4e-9, 12e-9)
+    assert amplitude_drift == pytest.approx(2.0, abs=0.01)
+    assert freq_drift < 1e-3
     assert amplitude == pytest.approx(0.495, rel=3e-3)
 
 
@@ -258,14 +259,15 @@ def test_tune_body_figures(tmp_path, monkeypatch, capsys):
     # each code spans 0.2 GHz and the next starts 0.15 GHz lower, so a quarter is shared
     assert figures["overlap_pct"] == pytest.approx(25.0, abs=0.2)
     assert figures["code_step_mhz"] == pytest.approx(150.0, abs=0.1)
-    assert figures["drift_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["amplitude_drift_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["freq_drift_pct"] < 0.01
     for code in (0, 3, 7):
         assert figures[f"kvco_code{code}_ghz_per_v"] == pytest.approx(KVCO_GHZ_PER_V, abs=1e-4)
 
     rows = (tmp_path / "tune_curves.csv").read_text().split()
-    assert rows[0] == "code,vt_v,f_ghz,tank_vpk,drift_pct"
+    assert rows[0] == "code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct"
     assert len(rows) == 1 + 8 * len(bench.VT_POINTS)
-    code, vt, freq, amplitude, drift = (float(word) for word in rows[1 + 5 * DRIFT_CODE + 2].split(","))
+    code, vt, freq, amplitude, _, drift = (float(word) for word in rows[1 + 5 * DRIFT_CODE + 2].split(","))
     assert (code, vt) == (DRIFT_CODE, DRIFT_VT)
     assert freq == pytest.approx(tune_top_ghz(DRIFT_CODE) + KVCO_GHZ_PER_V * 0.4, abs=1e-4)
     assert amplitude == pytest.approx(0.5 * (0.55 + 1.01 * 0.55), rel=3e-3)
@@ -323,10 +325,10 @@ def test_missing_run_folder_exits_non_zero(monkeypatch):
 
 
 def test_wake_ends_splits_two_wake_ups(tmp_path, monkeypatch, capsys):
-    # Code 0 wakes first and is powered down again before the split; a garbage tail after 300 ns from PD must
+    # Code 0 wakes first and is powered down again before the split; a dead tank after the final window must
     # not reach any figure. Code 7 wakes after the split with a later READY.
     first = wake_table(ready_at=80e-9, stop=post_wake.ENDS_SPLIT)
-    beyond = first["time"] - PD_FALL > 320e-9
+    beyond = first["time"] - PD_FALL > post_wake.ENDS_FINAL[1] + 5e-9
     first["tank"][beyond] = 0.0
     second = wake_table(freq=9.0e9, ready_at=120e-9, swings=(0.8, 0.76), stop=330e-9)
     second["time"] = second["time"] + post_wake.ENDS_SPLIT + 2e-9

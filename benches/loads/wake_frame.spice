@@ -27,8 +27,9 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pi
 
 * start-up noise
 * ngspice devices are silent in transient and the tank leaves power-down exactly balanced, so a seeded
-* random current of the tank's own thermal-noise size (1 uA rms in 10 ps steps) starts the oscillation.
-Inoise tankp tankn dc 0 trrandom(2 10p 0 1u 0)
+* random current of about the tank's own thermal noise in a 5 GHz band (0.4 uA rms held for 100 ps)
+* starts the oscillation. Holding each value for 10 ps instead made the run 40% longer.
+Inoise tankp tankn dc 0 trrandom(2 100p 0 0.4u 0)
 
 .options reltol=1e-4
 .save v(tankp) v(tankn) v(outp) v(outn) v(pd) v(ready)
