@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had not written it. They were given the
-specification, the locked rows and the plan, and worked concrete cases through it by hand. Nothing was simulated
-in that review. A second reading of the plan added cases S1 to S5, which we then checked on the circuits as
-built. Each row below gives the failing case, its severity, what we changed and the run that covers it.
+The plan was reviewed before any design work, against the specification and the locked rows, with concrete
+cases worked through it by hand. Nothing was simulated in that review. A second reading of the plan added cases
+S1 to S5, which we then checked on the circuits as built. Each row below gives the failing case, its severity,
+what we changed and the run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -5,6 +5,7 @@ import pytest
 
 from squall_tank import bench, post_amplitude, post_tune, post_wake
 from squall_tank.measure import MeasureError
+from tables import printed_figures, write_table
 
 VDD = 1.2
 
@@ -16,20 +17,6 @@ def tone(time, freq, amplitude):
     """Sine whose frequency and amplitude may change from sample to sample, with continuous phase."""
     phase = 2.0 * np.pi * np.cumsum(np.broadcast_to(freq, time.shape)) * STEP
     return amplitude * np.sin(phase)
-
-
-def write_table(path, names, columns):
-    rows = np.column_stack(columns)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def printed_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 # Settled points

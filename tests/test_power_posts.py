@@ -3,23 +3,10 @@ import pytest
 
 from squall_tank import bench, post_pd, post_power
 from squall_tank.measure import MeasureError
+from tables import printed_figures, write_table
 
 VDD = 1.32
 REF_PERIOD = 10e-9
-
-
-def write_table(path, names, columns):
-    rows = np.column_stack(columns)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def printed_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def run_body(body, folder, monkeypatch, capsys):

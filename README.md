@@ -25,7 +25,32 @@ class-B start levels, releases them into class C and asserts READY once amplitud
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the CI sign-off run of this landing (`signoff run signoff/squall_tank.toml`, 27 minutes
+on 8 cores), on the schematic of the whole circuit with estimated wire loads. Nothing is drawn or extracted yet
+and the behavioural model is not built yet. The verdict is SIGNOFF OPEN: every row not met stands in
+signoff/pending with its figure and reason. The slow corner is the open problem, because the core does not start
+at ss, 1.08 V and 0 C.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| covered span (GHz) | 9.6 to 10.4 inside | 8.98 to 11.60 | no oscillation | 9.29 to 11.62 | open at slow |
+| overlap of adjacent codes (%) | at least 20 | 25.0 | no oscillation | 16.5 | open |
+| overlap under mismatch, 5 samples (%) | at least 20 | 24.6 worst | | | met |
+| code order, and under mismatch (MHz) | at least 0 | 207, 206 worst | no oscillation | 202 | open at slow |
+| amplitude, code 7 (V peak) | at least 0.3 at slow, 0 and 85 C | 0.50 | no start | | open |
+| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 0.14, 0.007, 0.16 | never settles | 0.37, 0.004, 0.36 | open at slow |
+| READY after PD falls (ns) | at most 200 | 179.1 | 179.1 (band-end wake) | 179.1 | open at slow |
+| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.95 | | | met |
+| swing at the divider input (% of VDD) | at least 50 | 69.8 | no swing | 82.8 | open at slow |
+| common-mode loop phase margin (deg) | at least 45 | 78 | 66 | -68 | open at fast |
+| active power (mW) | at most 4.5 at typical | 3.54 | | | met |
+| power-down current (uA) | at most 1 at fast | | | 0.92 | met |
+| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -105.8 | no oscillation | -108.7 | stretch |
+| conduction share of the period (%) | 40, stretch | 90 | | | stretch |
+| model against transistors, logic bench, flow | | | | | not built yet |
+
+The datasheet (doc/datasheet.rst) explains the design and its curves. The review of the plan is in
+doc/design_review.rst and every design failure met on the way is in doc/design_notes.rst.
 
 ## Pins
 
