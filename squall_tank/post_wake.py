@@ -18,6 +18,30 @@ RIPPLE = (150e-9, 250e-9)
 WINDOW = 10e-9
 
 
+def settling(since, tank, final=FINAL, ripple=RIPPLE):
+    """Settling of one wake-up, with times counted from PD's fall, read up to the end of the final window.
+
+    Returns the final amplitude and frequency, the settled time (s) and the error and ripple figures (%).
+    """
+    centres, amplitude = measure.envelope(since, tank, 0.0, final[1])
+    final_amplitude = amplitude[(centres >= final[0]) & (centres <= final[1])].mean()
+    final_freq = measure.frequency(since, tank, *final)
+    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, final[1])
+
+    settled_amplitude = measure.settled_time(centres, amplitude, final_amplitude, 0.10)
+    settled_freq = measure.settled_time(window_centres, window_freq, final_freq, 0.002)
+    if settled_amplitude is None or settled_freq is None:
+        raise measure.MeasureError("the oscillator never settles")
+    return {
+        "final_vpk": final_amplitude,
+        "final_hz": final_freq,
+        "settled": max(settled_amplitude, settled_freq),
+        "amplitude_error_pct": measure.largest_error_pct(centres, amplitude, final_amplitude, ERRORS_FROM),
+        "frequency_error_pct": measure.largest_error_pct(window_centres, window_freq, final_freq, ERRORS_FROM),
+        "ripple_pct": measure.ripple_pct(centres, amplitude, *ripple),
+    }
+
+
 def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
     """Figures of one wake-up; times are taken from PD's fall at the macro pin."""
     time = table["time"]
@@ -28,19 +52,8 @@ def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
     if ready_rise.size != 1:
         raise measure.MeasureError(f"READY rises {ready_rise.size} times, once expected")
     since = time - pd_fall[0]
-    tank = table["tank"]
-
-    # every figure is taken up to the end of the final window, so a record may go on past it
-    centres, amplitude = measure.envelope(since, tank, 0.0, final[1])
-    final_amplitude = amplitude[(centres >= final[0]) & (centres <= final[1])].mean()
-    final_freq = measure.frequency(since, tank, *final)
-    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, final[1])
-
-    settled_amplitude = measure.settled_time(centres, amplitude, final_amplitude, 0.10)
-    settled_freq = measure.settled_time(window_centres, window_freq, final_freq, 0.002)
-    if settled_amplitude is None or settled_freq is None:
-        raise measure.MeasureError("the oscillator never settles")
-    settled = max(settled_amplitude, settled_freq)
+    settle = settling(since, table["tank"], final, ripple)
+    settled = settle["settled"]
     ready = ready_rise[0] - pd_fall[0]
 
     after_ready = (since >= ready) & (since <= final[1])
@@ -51,15 +64,15 @@ def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
         _, half_swing = measure.envelope(since[after_ready], held - held.mean())
         swings.append(2.0 * half_swing.mean())
     return {
-        "amplitude_error_pct": measure.largest_error_pct(centres, amplitude, final_amplitude, ERRORS_FROM),
-        "frequency_error_pct": measure.largest_error_pct(window_centres, window_freq, final_freq, ERRORS_FROM),
-        "ripple_pct": measure.ripple_pct(centres, amplitude, *ripple),
+        "amplitude_error_pct": settle["amplitude_error_pct"],
+        "frequency_error_pct": settle["frequency_error_pct"],
+        "ripple_pct": settle["ripple_pct"],
         "ready_ns": 1e9 * ready,
         "ready_after_settle_ns": 1e9 * (ready - settled),
         "settled_ns": 1e9 * settled,
         "output_ghz": 1e-9 * measure.frequency(since[after_ready], output[after_ready]),
         "output_swing_pct": 100.0 * min(swings) / vdd,
-        "final_vpk": final_amplitude,
+        "final_vpk": settle["final_vpk"],
     }
 
 
