@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: views wake
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
 views: rtl
 

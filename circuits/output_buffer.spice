@@ -1,5 +1,5 @@
 * Two-stage output buffer, CML pair into split-bias CMOS drivers
-.subckt output_buffer tankp tankn outp outn pd vdd vss
+.subckt output_buffer tankp tankn outp outn pd ready vdd vss
 
 * pd complement
 XMinvp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum, static

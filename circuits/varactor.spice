@@ -1,5 +1,5 @@
 * PMOS inversion-mode varactor pair
-.subckt varactor tankp tankn vt vss
+.subckt varactor tankp tankn vt pd vdd vss
 
 * tank coupling
 XCP tankp gate_p cap_cmim w=13u l=13u
