@@ -16,9 +16,11 @@ Vcode2 code2 0 {b2*vdd}
 Vpd pd 0 0
 Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
+Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
+Rready ready_source ready 1k
 Vvt vt 0 0.6
 
-Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=10p
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=10p
 .ic v(tankp)=0.65 v(tankn)=0.55
 
 .options reltol=1e-4

@@ -1,11 +1,13 @@
-squall-tank band ends: codes 0 and 7 at VT 0.2 and 1.0 V
+squall-tank band ends: codes 0 and 7 at VT 1.0 and 0.2 V, each read once the amplitude loop has settled
 .include $ROOT/circuits/cap_bank.spice
 .include $ROOT/circuits/vco_core.spice
 .include $ROOT/circuits/squall_tank.spice
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
 
-* Each code wakes with 30 ns of precharge, holds VT at 0.2 V until 68 ns and at 1.0 V until 76 ns.
+* Each code wakes at VT 1.0 V with 30 ns of precharge and is read from 90 to 96 ns. VT then steps to 0.2 V,
+* and that point is read from 156 to 162 ns, five of the amplitude loop's time constants (12 ns at the slow
+* corner) after the step, because a VT step moves the tank loss and the loop restores the amplitude slowly.
 .param b0=0 b1=0 b2=0
 
 Vdd vdd 0 {vdd}
@@ -16,15 +18,17 @@ Vcode2 code2 0 {b2*vdd}
 Vpd pd 0 0
 Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
-Vvt vt 0 pwl(0 0.2 68n 0.2 68.1n 1.0)
+Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
+Rready ready_source ready 1k
+Vvt vt 0 pwl(0 1.0 96n 1.0 96.1n 0.2)
 
-* VT is static at each point, so the loop filter's 10 pF is left out and VT sees 1 kohm alone.
-Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=1f
+* As in the tune bench, the VT pin keeps 1 kohm with 0.5 pF.
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=0.5p
 .ic v(tankp)=0.65 v(tankn)=0.55
 
 .options reltol=1e-4
-.save v(tankp) v(tankn) i(vdd)
-.tran 2p 76n 60n 2p
+.save v(tankp) v(tankn) v(xmacro.vt)
+.tran 2p 162n 88n 2p
 
 .control
 set wr_vecnames
@@ -37,9 +41,9 @@ foreach code 0 7
   reset
   run
   let tank = v(tankp) - v(tankn)
-  let idd = -i(vdd)
+  let vt_pin = v(xmacro.vt)
   set table = ends_code{$code}.txt
-  wrdata $table tank idd
+  wrdata $table tank vt_pin
   destroy all
 end
 .endc

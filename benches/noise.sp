@@ -18,8 +18,10 @@ Vcode2 code2 0 0
 Vpd pd 0 0
 Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
+Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
+Rready ready_source ready 1k
 Vvt vt 0 0.6
-Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=10p
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=10p
 .ic v(tankp)=0.65 v(tankn)=0.55
 
 * Resonator and probes
@@ -38,9 +40,9 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pi
 * leans high by up to 3 dB.
 Xrcore rtankp rtankn rgn1 rgn2 rgp1 rgp2 0 0 vdd 0 vdd 0 core
 Xrbank rtankp rtankn code0 code1 code2 0 vdd 0 cap_bank
-Xrvaractor rtankp rtankn vt 0 varactor
+Xrvaractor rtankp rtankn vt 0 vdd 0 varactor
 Xrcoil rtankp rtankn coil
-Xrbuffer rtankp rtankn routp routn 0 vdd 0 output_buffer
+Xrbuffer rtankp rtankn routp routn 0 vdd vdd 0 output_buffer
 Xrwires rtankp rtankn routp routn 0 wire_loads
 Xrload routp routn vdd_load 0 divider_input
 Rholdp rtankp rmid 100k

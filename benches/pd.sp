@@ -29,7 +29,7 @@ Vpdsrc pdin 0 {vdd}
 Xpddrv pd pdin vbench 0 sg13g2_buf_1
 
 Xsequencer ref pd pre ready vdd_logic 0 sequencer_cells
-Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=10p
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=10p
 
 * The 1 ns print step only lifts ngspice's default step limit, because nothing oscillates. The current
 * comes from the transient and not from the operating point, which can leave the flip-flops metastable.

@@ -28,7 +28,9 @@ Vvt vt 0 {tune}
 Vpd pd 0 0
 Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
-Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=1f
+Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
+Rready ready_source ready 1k
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=1f
 .ic v(tankp)=0.65 v(tankn)=0.55
 .else
 * sequencer cells, REF at 100 MHz and PD falling at 6 ns, each through a kit buffer on the bench supply

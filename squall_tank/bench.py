@@ -8,8 +8,6 @@ import numpy as np
 
 from squall_tank import measure
 
-VT_POINTS = (0.2, 0.4, 0.6, 0.8, 1.0)
-
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 
 class MeasureError(ValueError):
@@ -162,8 +163,8 @@ def largest_error_pct(times, values, final, start):
 
 def _curve(curve):
     vt, freq = (np.asarray(part, float) for part in curve)
-    if vt.size < 2 or vt.size != freq.size:
-        raise MeasureError("a tuning curve needs two or more points of VT and frequency")
+    if vt.size < 2 or vt.size != freq.size or np.unique(vt).size != vt.size:
+        raise MeasureError("a tuning curve needs two or more distinct points of VT and frequency")
     if not (np.all(np.isfinite(vt)) and np.all(np.isfinite(freq))):
         raise MeasureError("a tuning curve holds a value that is not finite")
     order = np.argsort(vt)
@@ -197,9 +198,15 @@ def covered_span(curves, centre):
     return low, high
 
 
-def _vt_length(vt, freq, low, high, points=2001):
+def monotone(vt, freq):
+    """Monotone cubic through a curve's points, which never overshoots its neighbours as a spline can."""
+    return PchipInterpolator(vt, freq)
+
+
+def _vt_length(vt, freq, low, high, points=4001):
     grid = np.linspace(vt[0], vt[-1], points)
-    inside = (np.interp(grid, vt, freq) >= low) & (np.interp(grid, vt, freq) <= high)
+    values = monotone(vt, freq)(grid)
+    inside = (values >= low) & (values <= high)
     return inside.mean() * (vt[-1] - vt[0])
 
 
@@ -235,9 +242,10 @@ def code_step(curves):
     for code in codes[:-1]:
         vt_a, f_a = _curve(curves[code])
         vt_b, f_b = _curve(curves[code + 1])
-        grid = np.union1d(vt_a, vt_b)
-        grid = grid[(grid >= max(vt_a[0], vt_b[0])) & (grid <= min(vt_a[-1], vt_b[-1]))]
-        if grid.size == 0:
+        first, last = max(vt_a[0], vt_b[0]), min(vt_a[-1], vt_b[-1])
+        if last < first:
             raise MeasureError(f"codes {code} and {code + 1} share no VT")
-        least = min(least, float(np.min(np.interp(grid, vt_a, f_a) - np.interp(grid, vt_b, f_b))))
+        grid = np.union1d(np.linspace(first, last, 801), np.concatenate((vt_a, vt_b)))
+        grid = grid[(grid >= first) & (grid <= last)]
+        least = min(least, float(np.min(monotone(vt_a, f_a)(grid) - monotone(vt_b, f_b)(grid))))
     return least

@@ -5,35 +5,44 @@ import numpy as np
 from squall_tank import bench, measure
 
 # schedule of benches/tune.sp
-FIRST, SETTLE, STEP, MEASURE = 50e-9, 16e-9, 7e-9, 3e-9
-PERIOD = SETTLE + len(bench.VT_POINTS) * STEP
+FIRST, SETTLE, STEP, MEASURE = 50e-9, 12e-9, 4.5e-9, 2e-9
+VT_POINTS = (0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0)
+PERIOD = SETTLE + len(VT_POINTS) * STEP
 CODES = range(8)
+# largest error of the VT pin against its point while the point is read
+PIN_TOLERANCE = 1e-3
 
 
 def point_windows(code):
-    for index, vt in enumerate(bench.VT_POINTS):
+    for index, vt in enumerate(VT_POINTS):
         stop = FIRST + code * PERIOD + SETTLE + (index + 1) * STEP
         yield vt, stop - MEASURE, stop
 
 
 def body():
     folder = bench.run_folder()
-    curves, freq_drifts, amplitude_drifts = {}, [], []
-    lines = ["code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct"]
-    table = measure.read_table(folder / "tune.txt", ["time", "tank", "vt"])
+    curves, freq_drifts, amplitude_drifts, pin_errors = {}, [], [], []
+    lines = ["code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct,pin_error_mv"]
+    table = measure.read_table(folder / "tune.txt", ["time", "tank", "vt_pin"])
     for code in CODES:
         freqs = []
         for vt, start, stop in point_windows(code):
             # the VT edge at the end of the window takes 0.1 ns
-            held = table["vt"][(table["time"] > start) & (table["time"] < stop - 0.1e-9)]
-            if held.size == 0 or np.max(np.abs(held - vt)) > 0.01:
-                raise measure.MeasureError(f"VT is not held at {vt} V in the window of code {code}")
+            held = table["vt_pin"][(table["time"] >= start) & (table["time"] < stop - 0.1e-9)]
+            if held.size == 0:
+                raise measure.MeasureError(f"no VT samples in the window of code {code} at {vt} V")
+            pin_error = float(np.max(np.abs(held - vt)))
+            if pin_error > PIN_TOLERANCE:
+                raise measure.MeasureError(
+                    f"the VT pin is {1e3 * pin_error:.2f} mV off {vt} V in the window of code {code}")
             freq, amplitude, freq_drift, amplitude_drift = bench.settled_point(table["time"], table["tank"], start, stop)
             freqs.append(freq / 1e9)
             freq_drifts.append(freq_drift)
             amplitude_drifts.append(amplitude_drift)
-            lines.append(f"{code},{vt},{freq / 1e9:.6f},{amplitude:.4f},{freq_drift:.4f},{amplitude_drift:.4f}")
-        curves[code] = (np.array(bench.VT_POINTS), np.array(freqs))
+            pin_errors.append(pin_error)
+            lines.append(f"{code},{vt},{freq / 1e9:.6f},{amplitude:.4f},{freq_drift:.4f},{amplitude_drift:.4f},"
+                         f"{1e3 * pin_error:.3f}")
+        curves[code] = (np.array(VT_POINTS), np.array(freqs))
     (folder / "tune_curves.csv").write_text("\n".join(lines) + "\n")
 
     low, high = measure.covered_span(curves, 10.0)
@@ -43,6 +52,7 @@ def body():
     bench.report("code_step_mhz", 1e3 * measure.code_step(curves))
     bench.report("freq_drift_pct", max(freq_drifts))
     bench.report("amplitude_drift_pct", max(amplitude_drifts))
+    bench.report("pin_error_mv", 1e3 * max(pin_errors))
     for code in (0, 3, 7):
         vt, freq = curves[code]
         bench.report(f"kvco_code{code}_ghz_per_v", float(np.polyfit(vt, freq, 1)[0]))

@@ -56,6 +56,9 @@ def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
     settled = settle["settled"]
     ready = ready_rise[0] - pd_fall[0]
 
+    before_ready = (since >= 0.0) & (since < ready)
+    parked = max(float(np.max(np.abs(table[name][before_ready]))) for name in ("outp", "outn"))
+
     after_ready = (since >= ready) & (since <= final[1])
     output = table["outp"] - table["outn"]
     swings = []
@@ -72,12 +75,13 @@ def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
         "settled_ns": 1e9 * settled,
         "output_ghz": 1e-9 * measure.frequency(since[after_ready], output[after_ready]),
         "output_swing_pct": 100.0 * min(swings) / vdd,
+        "parked_before_ready_mv": 1e3 * parked,
         "final_vpk": settle["final_vpk"],
     }
 
 
 WORST = {"amplitude_error_pct": max, "frequency_error_pct": max, "ripple_pct": max, "ready_ns": max,
-         "ready_after_settle_ns": min, "output_swing_pct": min, "settled_ns": max}
+         "ready_after_settle_ns": min, "output_swing_pct": min, "settled_ns": max, "parked_before_ready_mv": max}
 
 
 COLUMNS = ["time", "tank", "outp", "outn", "pd", "ready"]

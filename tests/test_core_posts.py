@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from squall_tank import post_conduction, post_stability
+from squall_tank import post_conduction, post_stability, post_start
 from squall_tank.measure import MeasureError
 
 
@@ -48,20 +48,26 @@ def test_conduction_refuses_unequal_columns():
 # Stability
 
 def test_phasors_find_amplitude_and_phase_of_each_tone():
-    time = np.linspace(0.0, 300e-9, 30001)
-    signal = 0.7 + 2e-3 * np.cos(2 * np.pi * 12.5e6 * time - 0.5) + 1e-3 * np.cos(2 * np.pi * 50e6 * time + 1.0)
-    values = post_stability.phasors(time, signal)
-    tones = list(post_stability.TONES)
-    assert abs(values[tones.index(12.5e6)]) == pytest.approx(2e-3, rel=1e-3)
-    assert np.angle(values[tones.index(12.5e6)]) == pytest.approx(-0.5, abs=1e-3)
-    assert abs(values[tones.index(50e6)]) == pytest.approx(1e-3, rel=1e-3)
-    assert abs(values[tones.index(25e6)]) < 1e-6
+    tones = post_stability.all_tones()
+    time = np.arange(100e-9, 200e-9, 1e-12)
+    signal = 2e-3 * np.cos(2 * np.pi * 6e6 * time - 0.5) + 1e-3 * np.cos(2 * np.pi * 51e6 * time + 1.0)
+    values = post_stability.phasors(time, signal, tones)
+    assert abs(values[list(tones).index(6e6)]) == pytest.approx(2e-3, rel=1e-4)
+    assert np.angle(values[list(tones).index(6e6)]) == pytest.approx(-0.5, abs=1e-4)
+    assert abs(values[list(tones).index(51e6)]) == pytest.approx(1e-3, rel=1e-4)
+    assert abs(values[list(tones).index(12e6)]) < 1e-8
 
 
-def test_phasors_refuse_a_short_table():
-    time = np.linspace(70e-9, 130e-9, 1000)
+def test_phasors_refuse_tones_too_close_for_the_window():
+    time = np.arange(0.0, 100e-9, 1e-12)
     with pytest.raises(MeasureError):
-        post_stability.phasors(time, np.sin(time))
+        post_stability.phasors(time, np.sin(2 * np.pi * 6e6 * time), np.array([6e6, 6.1e6, 6.2e6]))
+
+
+def test_resample_refuses_a_short_table():
+    time = np.linspace(120e-9, 180e-9, 1000)
+    with pytest.raises(MeasureError):
+        post_stability.resample(time, np.sin(time), 100e-9, 200e-9)
 
 
 def test_loop_gain_is_exact_when_either_ratio_is_ideal():
@@ -75,27 +81,158 @@ def single_pole_integrator(tones, crossover, extra_lag_deg):
     return gain * np.exp(-1j * np.radians(extra_lag_deg))
 
 
+TONES = np.array([6e6, 12e6, 24e6, 36e6, 51e6, 78e6, 105e6])
+
+
 def test_phase_margin_of_integrator_with_extra_lag():
-    tones = post_stability.TONES
-    margin, crossover = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 30.0))
+    margin, crossover = post_stability.phase_margin(TONES, single_pole_integrator(TONES, 20e6, 30.0))
     assert margin == pytest.approx(60.0, abs=0.5)
     assert crossover == pytest.approx(20e6, rel=0.02)
 
 
 def test_phase_margin_tells_lag_apart():
-    tones = post_stability.TONES
-    small, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 10.0))
-    large, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 70.0))
+    small, _ = post_stability.phase_margin(TONES, single_pole_integrator(TONES, 20e6, 10.0))
+    large, _ = post_stability.phase_margin(TONES, single_pole_integrator(TONES, 20e6, 70.0))
     assert small > large
 
 
+def test_phase_margin_takes_the_worst_of_several_crossings():
+    # A peak lifts the gain back over unity between 36 and 78 MHz with 150 deg of lag at its far side.
+    gain = single_pole_integrator(TONES, 20e6, 20.0)
+    gain[4] = 1.5 * np.exp(-1j * np.radians(200.0))
+    gain[5] = 0.5 * np.exp(-1j * np.radians(240.0))
+    margin, crossover = post_stability.phase_margin(TONES, gain)
+    assert margin < 0.0
+    assert 51e6 < crossover < 78e6
+    # the same crossings in the other order of severity
+    gain = single_pole_integrator(TONES, 20e6, 150.0)
+    gain[4] = 1.5 * np.exp(-1j * np.radians(100.0))
+    gain[5] = 0.5 * np.exp(-1j * np.radians(110.0))
+    margin, crossover = post_stability.phase_margin(TONES, gain)
+    assert margin == pytest.approx(-60.0, abs=1.0)
+    assert crossover == pytest.approx(20e6, rel=0.05)
+
+
 def test_phase_margin_refuses_a_gain_that_never_crosses_unity():
-    tones = post_stability.TONES
     with pytest.raises(MeasureError):
-        post_stability.phase_margin(tones, np.full(tones.size, 5.0 + 0j))
+        post_stability.phase_margin(TONES, np.full(TONES.size, 5.0 + 0j))
 
 
 def test_phase_margin_is_wrapped_into_one_turn():
-    tones = post_stability.TONES
-    margin, _ = post_stability.phase_margin(tones, single_pole_integrator(tones, 20e6, 30.0 - 360.0))
+    margin, _ = post_stability.phase_margin(TONES, single_pole_integrator(TONES, 20e6, 30.0 - 360.0))
     assert margin == pytest.approx(60.0, abs=0.5)
+
+
+def loop_runs(lags, start=80e-9, stop=400e-9):
+    """Injected and reference tables of three loops, each an integrator through 20 MHz with its own lag.
+
+    Both runs share a drift and a 20 GHz ripple on every column. Each loop's tones appear in every other
+    loop's columns too, as cross-coupling, which the joint fit must keep apart.
+    """
+    time = np.arange(start, stop, 2e-12)
+    common = 5e-3 * np.exp(-time / 50e-9) + 1e-3 * np.sin(2 * np.pi * 20e9 * time)
+    reference = {"time": time}
+    injected = {"time": time}
+    for name, loop in post_stability.LOOPS.items():
+        amp = np.zeros(time.size)
+        core = np.zeros(time.size)
+        gain = single_pole_integrator(loop["tones"], 20e6, lags[name])
+        for tone, value in zip(loop["tones"], gain):
+            # the injected quantity splits as core = x / (1 + T) and amp = -T x / (1 + T)
+            core_phasor = 1e-3 / (1.0 + value)
+            amp_phasor = -value * core_phasor
+            amp += np.real(amp_phasor * np.exp(2j * np.pi * tone * time))
+            core += np.real(core_phasor * np.exp(2j * np.pi * tone * time))
+        for other in post_stability.LOOPS.values():
+            if other is not loop:
+                for tone in other["tones"]:
+                    amp += 2e-4 * np.cos(2 * np.pi * tone * time + 0.3)
+        first, second = loop["columns"]
+        injected[first], injected[second] = common + amp, common + core
+        reference[first], reference[second] = common.copy(), common.copy()
+    return injected, reference
+
+
+def test_code_gains_recover_each_loop_from_one_run():
+    lags = {"cm": 30.0, "tail": 50.0, "amplitude": 10.0}
+    injected, reference = loop_runs(lags)
+    gains = post_stability.code_gains(injected, reference, post_stability.WINDOWS[0])
+    for name, lag in lags.items():
+        margin, crossover = post_stability.phase_margin(post_stability.LOOPS[name]["tones"], gains[name])
+        assert margin == pytest.approx(90.0 - lag, abs=0.5)
+        assert crossover == pytest.approx(20e6, rel=0.03)
+
+
+def test_stability_body_takes_the_worse_code(tmp_path, monkeypatch, capsys):
+    from tables import printed_figures, write_table
+    for code, lags in ((0, {"cm": 30.0, "tail": 50.0, "amplitude": 10.0}),
+                       (7, {"cm": 40.0, "tail": 20.0, "amplitude": 25.0})):
+        injected, reference = loop_runs(lags)
+        for kind, table in (("injected", injected), ("reference", reference)):
+            write_table(tmp_path / f"stability_code{code}_{kind}.txt", post_stability.COLUMNS,
+                        [table[name] for name in post_stability.COLUMNS])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_stability.body()
+    figures = printed_figures("\n".join(line for line in capsys.readouterr().out.splitlines()
+                                         if not line.startswith("#")))
+    assert figures["phase_margin_deg"] == pytest.approx(50.0, abs=0.5)
+    assert figures["tail_loop_margin_deg"] == pytest.approx(40.0, abs=0.5)
+    assert figures["amplitude_loop_margin_deg"] == pytest.approx(65.0, abs=0.5)
+
+
+def test_stability_body_fails_without_the_reference_run(tmp_path, monkeypatch):
+    from tables import write_table
+    injected, _ = loop_runs({"cm": 30.0, "tail": 50.0, "amplitude": 10.0})
+    for code in (0, 7):
+        write_table(tmp_path / f"stability_code{code}_injected.txt", post_stability.COLUMNS,
+                    [injected[name] for name in post_stability.COLUMNS])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post_stability.body()
+
+
+# Start margin
+
+def resonator(frequency, core_siemens, loss_siemens=2e-3, inductance=1e-9, capacitance=250e-15):
+    """Tank voltage and core current for 1 A into a parallel RLC whose core adds a conductance and 20 fF."""
+    omega = 2 * np.pi * frequency
+    core = -core_siemens + 1j * omega * 20e-15
+    rest = loss_siemens + 1j * omega * capacitance + 1.0 / (1j * omega * inductance)
+    tank = 1.0 / (core + rest)
+    return tank, core * tank
+
+
+@pytest.mark.parametrize("core_siemens", [3e-3, 1e-3])
+def test_start_margin_of_a_known_resonator(core_siemens):
+    frequency = np.linspace(6e9, 14e9, 401)
+    tank, core = resonator(frequency, core_siemens)
+    margin, resonance = post_start.start_margin(frequency, tank, core)
+    assert margin == pytest.approx(core_siemens / 2e-3, rel=1e-6)
+    assert resonance == pytest.approx(1.0 / (2 * np.pi * np.sqrt(1e-9 * 270e-15)), rel=1e-4)
+
+
+def test_start_margin_worst_code_in_both_orders(tmp_path, monkeypatch, capsys):
+    from tables import printed_figures, write_table
+    frequency = np.linspace(6e9, 14e9, 401)
+    for order in ((3e-3, 4e-3), (4e-3, 3e-3)):
+        for code, siemens in zip(post_start.CODES, order):
+            tank, core = resonator(frequency, siemens)
+            write_table(tmp_path / f"start_code{code}.txt", post_start.COLUMNS,
+                        [frequency, tank.real, tank.imag, core.real, core.imag])
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        post_start.body()
+        assert printed_figures(capsys.readouterr().out)["margin"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_start_margin_needs_one_resonance_in_the_sweep():
+    frequency = np.linspace(12e9, 14e9, 101)
+    tank, core = resonator(frequency, 3e-3)
+    with pytest.raises(MeasureError):
+        post_start.start_margin(frequency, tank, core)
+
+
+def test_start_margin_refuses_a_lossless_rest():
+    frequency = np.linspace(6e9, 14e9, 401)
+    tank, core = resonator(frequency, 3e-3, loss_siemens=0.0)
+    with pytest.raises(MeasureError):
+        post_start.start_margin(frequency, tank, core)

@@ -154,8 +154,9 @@ def test_overlap_takes_the_worst_pair_in_both_orders():
 def test_overlap_sees_a_steep_end_on_the_next_code():
     # The shared band is 10.38 to 10.44 GHz. Code 1 crosses it at -1.2 GHz/V, in 0.05 V of its 0.8 V, while code 0
     # spends 0.53 V there and the band is 14% of code 0's span, so the answer is 6.25%.
+    # Code 1's first three points lie on one line, so the monotone interpolation is exactly that line there.
     code0 = (VT, np.array([10.50, 10.45, 10.42, 10.40, 10.38]))
-    code1 = (VT, np.array([10.44, 10.20, 10.10, 10.05, 10.02]))
+    code1 = (np.array([0.2, 0.3, 0.4, 0.6, 0.8, 1.0]), np.array([10.44, 10.32, 10.20, 10.10, 10.05, 10.02]))
     assert measure.overlap_pct({0: code0, 1: code1}) == pytest.approx(6.25, abs=0.1)
     assert measure.overlap_pct({0: code0, 1: code1}, vt_span=0.8) == pytest.approx(6.25, abs=0.1)
 
@@ -194,3 +195,34 @@ def test_envelope_peak_between_samples():
     for phase in (0.0, 0.06, 0.12):
         _, values = measure.envelope(time, 0.5 * np.sin(2 * np.pi * 10.03e9 * time + phase))
         assert np.max(np.abs(values / 0.5 - 1.0)) < 2e-4
+
+
+def test_monotone_interpolation_stays_between_points():
+    # A C-V step sampled coarsely: a cubic spline would ring past the plateau, the monotone curve must not.
+    vt = np.array([0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0])
+    freq = 10.4 - 0.3 * 0.5 * (1.0 + np.tanh((vt - 0.6) / 0.05))
+    values = measure.monotone(vt, freq)(np.linspace(0.2, 1.0, 801))
+    assert np.all(np.diff(values) <= 1e-12)
+    assert values.max() <= freq.max() + 1e-12
+    assert values.min() >= freq.min() - 1e-12
+
+
+def test_overlap_of_a_bent_curve_against_its_exact_answer():
+    # Equal curves falling as 1 - exp(-(VT - 0.2) / 0.1) over 0.3 GHz, 0.15 GHz apart. Code 1 reaches code 0's
+    # band only until its curve has fallen half way, at VT = 0.2 + 0.1 ln 2, so 0.0693 V of 0.8 V (8.66%) is
+    # shared there, far less than on code 0's curve (91%) or in frequency (50%).
+    vt = np.array([0.2, 0.25, 0.3, 0.35, 0.45, 0.6, 0.8, 1.0])
+    bend = (1.0 - np.exp(-(vt - 0.2) / 0.1)) / (1.0 - np.exp(-8.0))
+    curves = {code: (vt, 10.4 - 0.15 * code - 0.3 * bend) for code in range(3)}
+    exact = 100.0 * 0.1 * np.log(2.0) / 0.8
+    assert measure.overlap_pct(curves, vt_span=0.8) == pytest.approx(exact, abs=0.2)
+
+
+def test_code_step_between_points():
+    # The two curves cross between sampled points only: at VT 0.6 the upper code's step lies 0.02 V later.
+    vt = np.array([0.2, 0.4, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 1.0])
+    upper = 10.2 - 0.3 * 0.5 * (1.0 + np.tanh((vt - 0.62) / 0.03))
+    lower = 10.1 - 0.3 * 0.5 * (1.0 + np.tanh((vt - 0.58) / 0.03))
+    grid = np.linspace(0.2, 1.0, 80001)
+    exact = np.min((10.2 - 0.15 * (1.0 + np.tanh((grid - 0.62) / 0.03))) - (10.1 - 0.15 * (1.0 + np.tanh((grid - 0.58) / 0.03))))
+    assert measure.code_step({0: (vt, upper), 1: (vt, lower)}) == pytest.approx(exact, abs=0.01)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from squall_tank import bench, post_amplitude, post_tune, post_wake
+from squall_tank import bench, post_amplitude, post_core, post_tune, post_wake
 from squall_tank.measure import MeasureError
 from tables import printed_figures, write_table
 
@@ -65,12 +65,13 @@ TIME_CONSTANT = 10e-9
 FINAL_VPK = 0.6
 
 
-def wake_table(freq=10e9, ready_at=80e-9, ripple=0.0, bump=0.0, chirp=0.0, swings=(0.8, 0.7), stop=320e-9):
+def wake_table(freq=10e9, ready_at=80e-9, ripple=0.0, bump=0.0, chirp=0.0, swings=(0.8, 0.7), stop=320e-9,
+               early=(0.0, 0.0)):
     """One wake-up with every time counted from PD's fall.
 
     The envelope rises as 1 - exp(-t / 10 ns) and holds from 100 ns. On request it carries a 40 MHz AM ripple
-    from 100 ns, a frequency bump from 160 to 200 ns, or a frequency error that decays with 20 ns. Outputs swing
-    0.2 V before READY and the given swings after it.
+    from 100 ns, a frequency bump from 160 to 200 ns, or a frequency error that decays with 20 ns. Before READY
+    the outputs sit at the early levels (parked low by default), and swing by the given amounts after it.
     """
     time = np.arange(0.0, stop, STEP)
     since = time - PD_FALL
@@ -90,8 +91,8 @@ def wake_table(freq=10e9, ready_at=80e-9, ripple=0.0, bump=0.0, chirp=0.0, swing
 
     square = np.tanh(4.0 * wave) / np.tanh(4.0)
     after_ready = since >= ready_at
-    for name, swing, sign in (("outp", swings[0], 1.0), ("outn", swings[1], -1.0)):
-        table[name] = 0.5 * VDD + sign * 0.5 * np.where(after_ready, swing, 0.2) * square
+    for name, swing, sign, level in (("outp", swings[0], 1.0, early[0]), ("outn", swings[1], -1.0, early[1])):
+        table[name] = np.where(after_ready, 0.5 * VDD + sign * 0.5 * swing * square, level)
     return table
 
 
@@ -108,6 +109,16 @@ def test_wake_of_a_clean_start():
     assert figures["output_ghz"] == pytest.approx(10.0, rel=1e-5)
     # the smaller of the two single-ended swings, never the differential one
     assert figures["output_swing_pct"] == pytest.approx(100.0 * 0.7 / VDD, rel=1e-3)
+
+
+@pytest.mark.parametrize("early", [(0.7, 0.02), (0.02, 0.7)])
+def test_wake_outputs_before_ready_take_the_higher(early):
+    figures = post_wake.wake_figures(wake_table(early=early), VDD)
+    assert figures["parked_before_ready_mv"] == pytest.approx(700.0, abs=1e-6)
+
+
+def test_wake_outputs_parked_until_ready():
+    assert post_wake.wake_figures(wake_table(), VDD)["parked_before_ready_mv"] < 1e-6
 
 
 def test_wake_ready_before_settling_is_negative():
@@ -205,10 +216,10 @@ def tune_top_ghz(code):
 
 
 KVCO_GHZ_PER_V = -0.25
-DRIFT_CODE, DRIFT_VT = 5, 0.6
+DRIFT_CODE, DRIFT_VT = 5, 0.65
 
 
-def write_tune_tables(folder, vt_slip=None):
+def write_tune_tables(folder, vt_slip=None, slip=0.2):
     """Eight codes in one record, each a line of -0.25 GHz/V falling 0.15 GHz a code, 0.2 GHz over VT 0.2 to 1.0 V.
 
     The part of each VT step before its measurement window runs 50 MHz high at 1.2 times the amplitude, so a
@@ -231,8 +242,8 @@ def write_tune_tables(folder, vt_slip=None):
                 late = segment & (time >= stop - 0.5 * post_tune.MEASURE)
                 amplitude[late] = 1.01 * level
     if vt_slip is not None:
-        vt_column[np.argmin(np.abs(time - vt_slip))] += 0.2
-    write_table(folder / "tune.txt", ["time", "tank", "vt"], [time, tone(time, freq, amplitude), vt_column])
+        vt_column[np.argmin(np.abs(time - vt_slip))] += slip
+    write_table(folder / "tune.txt", ["time", "tank", "vt_pin"], [time, tone(time, freq, amplitude), vt_column])
 
 
 def test_tune_body_figures(tmp_path, monkeypatch, capsys):
@@ -252,13 +263,27 @@ def test_tune_body_figures(tmp_path, monkeypatch, capsys):
         assert figures[f"kvco_code{code}_ghz_per_v"] == pytest.approx(KVCO_GHZ_PER_V, abs=1e-4)
 
     rows = (tmp_path / "tune_curves.csv").read_text().split()
-    assert rows[0] == "code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct"
-    assert len(rows) == 1 + 8 * len(bench.VT_POINTS)
-    code, vt, freq, amplitude, _, drift = (float(word) for word in rows[1 + 5 * DRIFT_CODE + 2].split(","))
+    assert rows[0] == "code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct,pin_error_mv"
+    assert len(rows) == 1 + 8 * len(post_tune.VT_POINTS)
+    index = post_tune.VT_POINTS.index(DRIFT_VT)
+    code, vt, freq, amplitude, _, drift, _ = (float(word) for word in rows[1 + 8 * DRIFT_CODE + index].split(","))
     assert (code, vt) == (DRIFT_CODE, DRIFT_VT)
-    assert freq == pytest.approx(tune_top_ghz(DRIFT_CODE) + KVCO_GHZ_PER_V * 0.4, abs=1e-4)
+    assert freq == pytest.approx(tune_top_ghz(DRIFT_CODE) + KVCO_GHZ_PER_V * (DRIFT_VT - 0.2), abs=1e-4)
     assert amplitude == pytest.approx(0.5 * (0.55 + 1.01 * 0.55), rel=3e-3)
     assert drift == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slip_mv, fails", [(1.5, True), (-1.5, True), (0.5, False)])
+def test_tune_holds_the_vt_pin_within_a_millivolt(tmp_path, monkeypatch, capsys, slip_mv, fails):
+    _, start, stop = list(post_tune.point_windows(6))[4]
+    write_tune_tables(tmp_path, vt_slip=0.5 * (start + stop), slip=1e-3 * slip_mv)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if fails:
+        with pytest.raises(MeasureError):
+            post_tune.body()
+        return
+    post_tune.body()
+    assert printed_figures(capsys.readouterr().out)["pin_error_mv"] == pytest.approx(slip_mv, abs=1e-6)
 
 
 def test_tune_refuses_a_window_where_vt_is_not_held(tmp_path, monkeypatch):
@@ -271,27 +296,53 @@ def test_tune_refuses_a_window_where_vt_is_not_held(tmp_path, monkeypatch):
 
 # Band-end amplitude
 
-def write_ends_table(path, freqs, amplitudes):
-    """VT 0.2 V until the first window ends, then 1.0 V, with 0.7 V outside the measurement windows."""
-    (_, first_start, first_stop), (_, _, last_stop) = post_amplitude.POINTS
+def write_ends_table(path, freqs, amplitudes, drift=0.0, vt_error=0.0):
+    """VT 1.0 V until the first window ends, then 0.2 V, with 0.7 V outside the measurement windows.
+
+    On request the second half of the 0.2 V window steps its amplitude by a share, or the pin misses VT.
+    """
+    (_, first_start, first_stop), (_, second_start, last_stop) = post_amplitude.POINTS
     time = np.arange(first_start - 2e-9, last_stop, STEP)
     freq = np.where(time < first_stop, freqs[0], freqs[1])
+    vt_pin = np.where(time < first_stop + 1e-9, 1.0, 0.2) + vt_error
     amplitude = np.full(time.shape, 0.7)
     for (_, start, stop), level in zip(post_amplitude.POINTS, amplitudes):
         amplitude[(time >= start) & (time < stop)] = level
-    write_table(path, ["time", "tank", "idd"], [time, tone(time, freq, amplitude), np.full(time.shape, 5e-3)])
+    late = time >= 0.5 * (second_start + last_stop)
+    amplitude[late] *= 1.0 + drift
+    write_table(path, ["time", "tank", "vt_pin"], [time, tone(time, freq, amplitude), vt_pin])
 
 
-def test_amplitude_body_figures(tmp_path, monkeypatch, capsys):
-    write_ends_table(tmp_path / "ends_code0.txt", (10.5e9, 10.3e9), (0.52, 0.57))
-    write_ends_table(tmp_path / "ends_code7.txt", (9.7e9, 9.5e9), (0.46, 0.41))
+@pytest.mark.parametrize("levels", [((0.46, 0.41), (0.52, 0.57)), ((0.41, 0.46), (0.57, 0.52))])
+def test_amplitude_body_takes_the_least_point_in_both_orders(tmp_path, monkeypatch, capsys, levels):
+    code7, code0 = levels
+    write_ends_table(tmp_path / "ends_code0.txt", (10.5e9, 10.3e9), code0)
+    write_ends_table(tmp_path / "ends_code7.txt", (9.7e9, 9.5e9), code7)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     post_amplitude.body()
     figures = printed_figures(capsys.readouterr().out)
     assert figures["tank_vpk"] == pytest.approx(0.41, rel=3e-3)
-    assert figures["code7_vpk"] == pytest.approx(0.41, rel=3e-3)
     assert figures["code0_vpk"] == pytest.approx(0.52, rel=3e-3)
+    assert figures["code7_vt10_vpk"] == pytest.approx(code7[0], rel=3e-3)
+    assert figures["code7_vt02_vpk"] == pytest.approx(code7[1], rel=3e-3)
+    assert figures["amplitude_drift_pct"] < 0.05
+
+
+def test_amplitude_drift_of_a_late_step(tmp_path, monkeypatch, capsys):
+    write_ends_table(tmp_path / "ends_code0.txt", (10.5e9, 10.3e9), (0.52, 0.57))
+    write_ends_table(tmp_path / "ends_code7.txt", (9.7e9, 9.5e9), (0.46, 0.41), drift=-0.02)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_amplitude.body()
+    assert printed_figures(capsys.readouterr().out)["amplitude_drift_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_amplitude_refuses_a_vt_pin_off_its_point(tmp_path, monkeypatch):
+    write_ends_table(tmp_path / "ends_code0.txt", (10.5e9, 10.3e9), (0.52, 0.57), vt_error=2e-3)
+    write_ends_table(tmp_path / "ends_code7.txt", (9.7e9, 9.5e9), (0.46, 0.41))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post_amplitude.body()
 
 
 # Failures at the exit
@@ -332,3 +383,29 @@ def test_wake_ends_splits_two_wake_ups(tmp_path, monkeypatch, capsys):
     assert figures["code0_output_ghz"] == pytest.approx(10.0, rel=1e-5)
     assert figures["code7_output_ghz"] == pytest.approx(9.0, rel=1e-5)
     assert "output_ghz" not in figures
+
+
+# Drawn core alone
+
+def test_core_body_reads_its_window(tmp_path, monkeypatch, capsys):
+    start, stop = post_core.WINDOW
+    time = np.arange(start - 20e-9, stop, STEP)
+    inside = time >= start
+    signal = tone(time, np.where(inside, 9.93e9, 10.5e9), np.where(inside, 0.44, 0.8))
+    write_table(tmp_path / "core.txt", ["time", "tank"], [time, signal])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_core.body()
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["frequency_ghz"] == pytest.approx(9.93, rel=1e-4)
+    assert figures["tank_vpk"] == pytest.approx(0.44, rel=3e-3)
+    assert figures["freq_drift_pct"] < 0.01
+
+
+def test_core_body_fails_without_oscillation(tmp_path, monkeypatch):
+    start, stop = post_core.WINDOW
+    time = np.arange(start - 20e-9, stop, STEP)
+    write_table(tmp_path / "core.txt", ["time", "tank"], [time, 1e-6 * np.ones(time.size)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop_exit:
+        bench.main(post_core.body)
+    assert stop_exit.value.code != 0

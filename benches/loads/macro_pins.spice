@@ -1,7 +1,7 @@
 * Squall-tank with the bench's pin drive and the divider load
-.subckt macro_pins outp outn tankp tankn code0_in code1_in code2_in vt_in pd_in pre vdd vdd_load vss
+.subckt macro_pins outp outn tankp tankn code0_in code1_in code2_in vt_in pd_in pre ready vdd vdd_load vss
 + cvt=10p
-Xdut outp outn tankp tankn code0 code1 code2 vt pd pre vdd vss squall_tank
+Xdut outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vss squall_tank
 
 * logic pins through 1 kohm
 Rcode0 code0_in code0 1k

@@ -23,7 +23,7 @@ Rpdsrc pdsrc pdin 50
 Xpddrv pd pdin vbench 0 sg13g2_buf_1
 
 Xsequencer ref pd pre ready vdd 0 sequencer_cosim
-Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre vdd vdd_load 0 macro_pins cvt=10p
+Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=10p
 
 * start-up noise
 * ngspice devices are silent in transient and the tank leaves power-down exactly balanced, so a seeded
