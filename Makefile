@@ -12,7 +12,11 @@ all: views wake
 -include rtl/rtl.mk
 -include layout/layout.mk
 
-views: rtl
+views: rtl build/benches/core_open.spice
+
+# vco_core with its loops and supplies opened, for the stability, start-margin and power-down benches
+build/benches/core_open.spice: scripts/open_core.py $(wildcard circuits/*.spice)
+	python3 scripts/open_core.py $@
 
 wake: views
 	$(SIGNOFF) sim signoff/squall_tank.toml wake --corner typical

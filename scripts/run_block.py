@@ -56,7 +56,8 @@ def build(deck, corner, folder, params, circuits):
     body = Path(deck).read_text().splitlines()
     lines = [body[0]] + header(corner, params)
     lines += [f".include {ROOT / 'circuits' / name}.spice" for name in circuits]
-    lines += body[1:]
+    # every circuit is already included above, so the deck's own includes of them are dropped
+    lines += [line for line in body[1:] if not line.lower().startswith(".include $root/circuits/")]
     (folder / "run.sp").write_text(expand("\n".join(lines)) + "\n")
 
 
@@ -69,6 +70,7 @@ def main():
     parser.add_argument("--circuits", default="all", help="comma-separated circuit names, or all")
     args = parser.parse_args()
     os.environ["PDK"] = "ihp-sg13g2"
+    os.environ["ROOT"] = str(ROOT)
 
     deck = Path(args.deck)
     folder = Path(args.out) if args.out else ROOT / "build" / "blocks" / deck.stem / args.corner

@@ -6,6 +6,7 @@ from squall_tank import bench, measure
 
 SETTLED = 100e-9
 MIN_CYCLES = 10
+BLOCKS = ("core", "tail", "amplitude", "bias", "bank", "varactor", "buffer", "logic")
 
 
 def time_mean(time, value, start, stop):
@@ -32,22 +33,21 @@ def cycle_window(time, ref, settled=SETTLED, min_cycles=MIN_CYCLES):
 
 
 def idle_figures(table):
-    """Supply currents in uA and the largest parked output level in mV."""
+    """Supply current of each block and in all, in uA, and the largest parked output level in mV."""
     time = table["time"]
     start, stop = cycle_window(time, table["ref"])
-    analog = 1e6 * time_mean(time, table["analog"], start, stop)
-    logic = 1e6 * time_mean(time, table["logic"], start, stop)
-    total = analog + logic
+    figures = {f"{block}_ua": 1e6 * time_mean(time, table[block], start, stop) for block in BLOCKS}
+    total = sum(figures.values())
     if total <= 0.0:
         raise measure.MeasureError(f"the power-down current comes out negative ({total:.4g} uA), check the source signs")
     keep = (time >= start) & (time <= stop)
     parked = 1e3 * max(float(np.max(np.abs(table[name][keep]))) for name in ("outp", "outn", "ready"))
-    return {"idd_ua": total, "analog_ua": analog, "logic_ua": logic, "parked_mv": parked}
+    return {"idd_ua": total, **figures, "parked_mv": parked}
 
 
 def body():
     folder = bench.run_folder()
-    table = measure.read_table(folder / "pd_idle.txt", ["time", "ref", "analog", "logic", "outp", "outn", "ready"])
+    table = measure.read_table(folder / "pd_idle.txt", ["time", "ref", *BLOCKS, "outp", "outn", "ready"])
     for name, value in idle_figures(table).items():
         bench.report(name, value)
 

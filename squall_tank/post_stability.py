@@ -93,9 +93,9 @@ def code_gains(injected, reference, window):
 def body():
     folder = bench.run_folder()
     margins = {name: [] for name in LOOPS}
+    injected = measure.read_table(folder / "stability_injected.txt", COLUMNS)
+    reference = measure.read_table(folder / "stability_reference.txt", COLUMNS)
     for code in CODES:
-        injected = measure.read_table(folder / f"stability_code{code}_injected.txt", COLUMNS)
-        reference = measure.read_table(folder / f"stability_code{code}_reference.txt", COLUMNS)
         for name, gain in code_gains(injected, reference, WINDOWS[code]).items():
             tones = LOOPS[name]["tones"]
             margin, crossover = phase_margin(tones, gain)

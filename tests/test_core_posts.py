@@ -163,14 +163,26 @@ def test_code_gains_recover_each_loop_from_one_run():
         assert crossover == pytest.approx(20e6, rel=0.03)
 
 
+def write_loop_runs(folder, lags_by_code):
+    """One injected and one reference table holding both codes' windows, each with its own lags."""
+    from tables import write_table
+    runs = {code: loop_runs(lags) for code, lags in lags_by_code.items()}
+    time = runs[0][0]["time"]
+    for index, kind in enumerate(("injected", "reference")):
+        columns = [time]
+        for name in post_stability.COLUMNS[1:]:
+            column = np.zeros(time.size)
+            for code, (start, stop) in post_stability.WINDOWS.items():
+                inside = (time >= start - 5e-9) & (time <= stop + 5e-9)
+                column[inside] = runs[code][index][name][inside]
+            columns.append(column)
+        write_table(folder / f"stability_{kind}.txt", post_stability.COLUMNS, columns)
+
+
 def test_stability_body_takes_the_worse_code(tmp_path, monkeypatch, capsys):
-    from tables import printed_figures, write_table
-    for code, lags in ((0, {"cm": 30.0, "tail": 50.0, "amplitude": 10.0}),
-                       (7, {"cm": 40.0, "tail": 20.0, "amplitude": 25.0})):
-        injected, reference = loop_runs(lags)
-        for kind, table in (("injected", injected), ("reference", reference)):
-            write_table(tmp_path / f"stability_code{code}_{kind}.txt", post_stability.COLUMNS,
-                        [table[name] for name in post_stability.COLUMNS])
+    from tables import printed_figures
+    write_loop_runs(tmp_path, {0: {"cm": 30.0, "tail": 50.0, "amplitude": 10.0},
+                               7: {"cm": 40.0, "tail": 20.0, "amplitude": 25.0}})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post_stability.body()
     figures = printed_figures("\n".join(line for line in capsys.readouterr().out.splitlines()
@@ -181,14 +193,23 @@ def test_stability_body_takes_the_worse_code(tmp_path, monkeypatch, capsys):
 
 
 def test_stability_body_fails_without_the_reference_run(tmp_path, monkeypatch):
-    from tables import write_table
-    injected, _ = loop_runs({"cm": 30.0, "tail": 50.0, "amplitude": 10.0})
-    for code in (0, 7):
-        write_table(tmp_path / f"stability_code{code}_injected.txt", post_stability.COLUMNS,
-                    [injected[name] for name in post_stability.COLUMNS])
+    write_loop_runs(tmp_path, {0: {"cm": 30.0, "tail": 50.0, "amplitude": 10.0},
+                               7: {"cm": 30.0, "tail": 50.0, "amplitude": 10.0}})
+    (tmp_path / "stability_reference.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         post_stability.body()
+
+
+def test_stability_deck_injects_the_tones_of_the_post_script():
+    import re
+    from pathlib import Path
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "stability.sp").read_text()
+    sources = {"cm": "Bcm", "tail": "Btail", "amplitude": "Bamplitude"}
+    for name, source in sources.items():
+        line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+        omegas = np.array([float(value) for value in re.findall(r"sin\(([0-9.e+]+)\*time\)", line)])
+        assert omegas / (2 * np.pi) == pytest.approx(post_stability.LOOPS[name]["tones"], rel=1e-6)
 
 
 # Start margin

@@ -43,29 +43,38 @@ def test_time_mean_outside_the_table():
 
 # Power-down current
 
-def idle_table(analog=0.6e-6, logic=0.3e-6, stop=305e-9, parked=(2e-5, -4e-5, 1e-5), early=0.0):
-    """REF at 100 MHz from 5 ns, with a charge spike at each edge that cancels over a cycle."""
+# unequal currents for every block, so a swapped column shows
+IDLE_UA = {"core": 0.11, "tail": 0.05, "amplitude": 0.03, "bias": 0.07, "bank": 0.012, "varactor": 0.004,
+           "buffer": 0.08, "logic": 0.29}
+
+
+def idle_table(currents=None, stop=305e-9, parked=(2e-5, -4e-5, 1e-5), early=0.0):
+    """REF at 100 MHz from 5 ns, with a charge spike at each edge on the logic that cancels over a cycle."""
+    currents = IDLE_UA if currents is None else currents
     time = np.arange(0.0, stop, 10e-12)
     phase = np.mod(time - 5e-9, REF_PERIOD)
     ref = np.where((time >= 5e-9) & (phase < 0.5 * REF_PERIOD), VDD, 0.0)
     spike = np.where(phase < 0.1e-9, 50e-6, 0.0) - np.where((phase >= 5e-9) & (phase < 5.1e-9), 50e-6, 0.0)
     settling = np.where(time < 50e-9, early, 0.0)
-    columns = [time, ref, analog + settling + spike, logic + 0 * time]
+    columns = [time, ref]
+    for block in post_pd.BLOCKS:
+        extra = spike if block == "logic" else settling
+        columns.append(1e-6 * currents[block] + extra)
     columns += [np.full(time.shape, level) for level in parked]
-    return ["time", "ref", "analog", "logic", "outp", "outn", "ready"], columns
+    return ["time", "ref", *post_pd.BLOCKS, "outp", "outn", "ready"], columns
 
 
 def test_idle_figures_split_and_total(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "pd_idle.txt", *idle_table(early=5e-6))
     figures = run_body(post_pd.body, tmp_path, monkeypatch, capsys)
-    assert figures["analog_ua"] == pytest.approx(0.6, rel=1e-3)
-    assert figures["logic_ua"] == pytest.approx(0.3, rel=1e-3)
-    assert figures["idd_ua"] == pytest.approx(0.9, rel=1e-3)
+    for block, current in IDLE_UA.items():
+        assert figures[f"{block}_ua"] == pytest.approx(current, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(sum(IDLE_UA.values()), rel=1e-3)
     assert figures["parked_mv"] == pytest.approx(0.04, rel=1e-6)
 
 
 def test_idle_current_of_opposite_sign_is_refused():
-    names, columns = idle_table(analog=-0.6e-6, logic=-0.3e-6)
+    names, columns = idle_table({block: -current for block, current in IDLE_UA.items()})
     with pytest.raises(MeasureError, match="negative"):
         post_pd.idle_figures(dict(zip(names, columns)))
 
@@ -140,7 +149,9 @@ def test_missing_table_exits_non_zero(tmp_path, monkeypatch, body):
 
 
 def test_garbled_idle_table_exits_non_zero(tmp_path, monkeypatch):
-    (tmp_path / "pd_idle.txt").write_text("time ref analog logic outp outn ready\n0 0 1e-7 1e-7 0 0 nan\n1e-9 x 1 1 0 0 0\n")
+    header = " ".join(["time", "ref", *post_pd.BLOCKS, "outp", "outn", "ready"])
+    zeros = " ".join(["0"] * len(post_pd.BLOCKS))
+    (tmp_path / "pd_idle.txt").write_text(f"{header}\n0 0 {zeros} 0 0 nan\n1e-9 x {zeros} 0 0 0\n")
     assert exits_non_zero(post_pd.body, tmp_path, monkeypatch)
 
 
