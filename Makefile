@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views wake check test signoff plots clean
+.PHONY: all views wake check test signoff plots clean crossings
 
 all: views wake
 
@@ -32,6 +32,22 @@ signoff: views
 	done
 
 check: test signoff
+
+# Corner crossings, outside CI: each block bench once at every crossing that the ranges allow. A run that
+# fails is recorded as failed and the others go on (make -k -j N crossings).
+CROSSINGS := slow_hot fast_cold_low fast_hot_low capwcs_ff capbcs_ss
+BLOCK_BENCHES := varactor bank buffer core_osc
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/result.txt))
+
+crossings: $(CROSSING_RUNS)
+	@cat $^ > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+
+build/crossings/%/result.txt: views
+	@mkdir -p $(@D)
+	@python3 scripts/run_block.py benches/blocks/$(word 1,$(subst /, ,$*)).sp --corner $(word 2,$(subst /, ,$*)) \
+	  --out $(@D) > $(@D)/figures.txt 2>&1; status=$$?; \
+	  { echo "== $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*)): exit $$status"; cat $(@D)/figures.txt; } > $@
 
 # Datasheet plots from the last full sign-off run
 plots:

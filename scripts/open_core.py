@@ -16,7 +16,12 @@ SPLITS = {
     ("gate_bias", "tailref"): "tailref_load",
     ("tail_mirror", "tailref"): "tailref_load",
     ("amplitude_loop", "tailref"): "tailref_amp",
+    ("core_wires", "vbn"): "vbn_core",
+    ("core_wires", "vbp"): "vbp_core",
+    ("core_wires", "tailref"): "tailref_load",
 }
+# blocks that may be left out of vco_core, such as the wire estimates once the core is drawn
+OPTIONAL = {"core_wires"}
 SPLIT_PORTS = ["core_tankp", "core_tankn", "vbn_amp", "vbn_core", "vbp_amp", "vbp_core", "tailref_amp",
                "tailref_load"]
 
@@ -74,7 +79,7 @@ def open_core(folder):
                     supplies.append(node)
             renamed.append(node)
         lines.append(" ".join([instance] + renamed + [block]))
-    missing = set(SPLITS) - used
+    missing = {split for split in set(SPLITS) - used if split[0] not in OPTIONAL}
     if missing:
         raise ValueError(f"vco_core no longer joins {sorted(missing)}")
     outer = [port for port in ports if port != "vdd" and port != "vss"]
