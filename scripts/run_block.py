@@ -89,10 +89,10 @@ def main():
     cpu = child.children_user + child.children_system
     text = (folder / "run.log").read_text(errors="replace")
     for line in text.splitlines():
-        if re.match(r"^\s*[a-z_][a-z0-9_]*\s*=\s*[-+0-9.eE]+", line) or line.startswith("#"):
+        if re.match(r"^\s*[a-z_][a-z0-9_.]*\s*=\s*[-+0-9.eE]+", line) or line.startswith("#"):
             print(line.strip())
     print(f"# {deck.name} at {args.corner}: exit {result.returncode}, cpu {cpu:.1f} s, wall {time.time() - began:.1f} s")
-    fatal = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
+    fatal = re.search(r"(?im)^\s*error\b.*$|^.*timestep too small.*$|^.*simulation aborted.*$", text)
     if result.returncode != 0 or fatal:
         print(f"# failed: {fatal.group(0).strip() if fatal else 'ngspice exit ' + str(result.returncode)}")
         sys.exit(1)
