@@ -26,9 +26,25 @@ Switch width
    The switch trades on-state Q against off-state capacitance. A 16 um switch gave Q = 21.6 with 4.4 fF off, and
    20 um in four fingers gives Q = 26.6 with 5.0 fF off at typical, which we kept.
 
+Floating enable stack in power-down
+   In power-down the middle node of each enable NOR floated whenever its code bit was low. The PD PMOS now sits
+   at the top of the stack, with an NMOS that pulls the middle node down in power-down. The bank leaks 12.2 nA
+   at code 0 and 10.7 nA at code 7 at fast (block bench, transient).
+
 Bench traps
    A parameter named ``ln`` breaks ngspice, because it is a function name. A one-point .ac result is a scalar,
    so it is read with real() and no index.
+
+Varactor
+--------
+
+Step moved by the gate bias
+   With the gates at ground, the large-signal C-V midpoint fell to 0.27 V at fast and adjacent codes
+   overlapped by only 16.5%. The gates now sit at VDD/8 (0.15 V at typical), which moves the midpoint to 0.45 to
+   0.56 V over typical, slow, fast, slow and hot, and fast and cold at 1.08 V (block bench). From the block
+   bench's large-signal curves the overlap estimate is 33% at fast and 41% at typical. Each gate has a divider
+   of its own, about 5 kohm seen from the gate, so a VT step still settles with the old 2.2 ns time constant.
+   A shared divider behind series resistors would have needed several times its 52 uA for the same settling.
 
 Phase-noise estimate
 --------------------
