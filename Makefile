@@ -12,7 +12,7 @@ all: views wake
 -include rtl/rtl.mk
 -include layout/layout.mk
 
-views: rtl build/benches/core_open.spice
+views: rtl build/benches/core_open.spice gds merged
 
 # vco_core with its loops and supplies opened, for the stability, start-margin and power-down benches
 build/benches/core_open.spice: scripts/open_core.py $(wildcard circuits/*.spice)
