@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views wake check test signoff plots clean crossings
+.PHONY: all views wake check test signoff plots clean crossings tune-held
 
 all: views wake
 
@@ -48,6 +48,13 @@ build/crossings/%/result.txt: views
 	@python3 scripts/run_block.py benches/blocks/$(word 1,$(subst /, ,$*)).sp --corner $(word 2,$(subst /, ,$*)) \
 	  --out $(@D) > $(@D)/figures.txt 2>&1; status=$$?; \
 	  { echo "== $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*)): exit $$status"; cat $(@D)/figures.txt; } > $@
+
+# Held tuning points against the tune bench, outside CI: interpolation between the tune bench's points, and
+# its short points against held ones, at typical (the tune run is the last sign-off run's, if there is one)
+TUNE_RUN := build/signoff/squall_tank/spec/tune/typical/tune_curves.csv
+tune-held: views
+	python3 scripts/run_block.py benches/blocks/tune_held.sp --corner typical --out build/tune_held
+	PYTHONPATH=. python3 scripts/tune_held.py build/tune_held/tune_held.txt $(if $(wildcard $(TUNE_RUN)),--tune $(TUNE_RUN))
 
 # Datasheet plots from the last full sign-off run
 plots:
