@@ -29,7 +29,7 @@ Vpdsrc pdin 0 {vdd}
 Xpddrv pd_in pdin vbench 0 sg13g2_buf_1
 
 Xsequencer ref pd pre ready vdd_logic 0 sequencer_cells
-Xcore tankp tankn tankp tankn code0 code1 code2 vt pd pre vbn vbn vbp vbp tailref tailref
+Xcore tankp tankn code0 code1 code2 vt pd pre tankp tankn vbn vbn vbp vbp tailref tailref
 + vdd_core vdd_tail vdd_amplitude vdd_bias vdd_bank vdd_varactor 0 core_open
 
 * The 1 ns print step only lifts ngspice's default step limit, because nothing oscillates. The current

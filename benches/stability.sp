@@ -15,7 +15,7 @@ Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
 Rready ready_source ready 1k
 Vvt vt_in 0 0.6
 
-Xcore tankp tankn tankp tankn code0 code1 code2 vt pd pre vbn_amp vbn_core vbp_amp vbp_core tailref_amp
+Xcore tankp tankn code0 code1 code2 vt pd pre tankp tankn vbn_amp vbn_core vbp_amp vbp_core tailref_amp
 + tailref_load vdd vdd vdd vdd vdd vdd 0 core_open
 Vdd vdd 0 {vdd}
 Vbuffer vdd_buffer 0 {vdd}

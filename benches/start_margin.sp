@@ -13,7 +13,7 @@ Vready ready 0 {vdd}
 Vvt vt_in 0 {tune}
 
 * The core block's tank pins are split from the tank, so its admittance is read apart from the rest.
-Xcore tankp tankn core_tankp core_tankn code0 code1 code2 vt pd pre vbn vbn vbp vbp tailref tailref
+Xcore tankp tankn code0 code1 code2 vt pd pre core_tankp core_tankn vbn vbn vbp vbp tailref tailref
 + vdd vdd vdd vdd vdd vdd 0 core_open
 Vcorep tankp core_tankp 0
 Vcoren tankn core_tankn 0
