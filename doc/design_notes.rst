@@ -157,36 +157,51 @@ Output buffer
 -------------
 
 Stage 1 tail in triode
-   The first buffer gave 33% of VDD at the divider input. The stage 1 gate bias was only 0.72 V, which left the
-   tail with 93 mV across it, and stage 2 ran at about 0.13 mA. The bias tap moved up to about 0.85 V and the
-   tail mirror ratio and the stage 2 current were raised.
+   The first buffer's stage 1 tail had 0.13 V across it against a saturation voltage of 0.31 V, so its current
+   was set by headroom and not by the mirror. The tail is now 360/0.75 um, mirrored 30:1 from the buffer's own
+   reference, with the pair's gate bias tapped about 30 mV below the supply at slow. The tail keeps 57 mV of
+   saturation margin at slow and 122 mV at typical (block bench).
 
-Divider load
-   Stage 2 swung 0.89 V peak to peak unloaded but 0.70 V with the divider's input stage on it. The drivers grew
-   to 4 um and stage 1 runs at 0.8 mA into about 600 ohm.
+Both outputs high after the wake
+   Both outputs rose together to about 0.75 V for some 20 ns after PD fell, before any differential swing, and
+   a divider could count runt edges. The drivers' PMOS sources are now opened by switches while READY is low,
+   park NMOS hold the outputs low, and each NMOS gate's bias is held on a replica of its running level until
+   READY. The outputs stay below 33 mV before READY, and the first 20 periods after READY reach 98 to 102% of
+   the settled swing.
 
-Swing at the slow corner
-   The supply-referenced reference loses about 35% of its current at ss, 1.08 V and 0 C, and the swing fell to
-   48.6%. A larger tail (36 um) gives 59.5% at slow for 1.93 mW at typical.
+Swing short of half of VDD at slow
+   The swing is capacitance-limited from 10 to 11.6 GHz, so it follows current, and the supply-referenced
+   reference gives about two thirds of its typical current at slow. Three attempts within 2.0 mW reached at
+   most 47.3% at slow and 10 GHz. The 1.1 kohm loads of the CML node added as much conductance as its
+   capacitance, so PMOS bleeds beside the loads now carry about two thirds of the pair current and the rppd
+   loads grew to about 2.5 kohm, which also holds the CML level near 0.69 V at every corner. With the larger
+   tail the buffer takes 2.47 mW at typical and gives 52.7% of VDD at slow and 11.2 GHz (block bench, 0.405 V
+   differential drive). The macro's active-power limit is 4.5 mW, so the buffer's share of the budget grew
+   from 2.0 to 2.6 mW.
 
-Swing with the real tank and wire load
-   In the whole circuit the tank swings 0.52 to 0.57 V and each output carries 10 fF of wire besides the
-   divider, and the swing at the divider input fell to 46.9% at typical. Wider drivers alone gained little,
-   because their gates loaded stage 1. Stage 1's load went from about 600 ohm to about 1.16 kohm, the stage 2
-   coupling capacitors grew from 4 to 6 um, and the drivers to 6 um (NMOS) and 5 um (PMOS). The block bench then
-   gives 66.3% at typical, 51.6% at slow and 67.4% at fast at 10 GHz for a 0.5 V drive, and 44.1% at slow at
-   11.5 GHz, which is still short. The reference loses about 40% of its current at slow.
+Fast swing lost with more current
+   Once the tail current rose, the CML level fell at fast while the pair's gate bias followed the supply, so
+   the pair went deep into triode and the swing fell to 45.7% at 11.6 GHz. The bleeds fixed that too (61.3%).
 
-Slower park-low
-   The larger stage 2 gate capacitors charge through 20 kohm bias resistors, so the outputs took longer to park
-   (32 mV at typical 3 ns after PD). The block bench checks the parked level 5.5 to 6 ns after PD. The 6 um PMOS
-   drivers also raised power-down leakage to 98.5 nA, so they are 5 um and the reference switch is longer,
-   which gives 77.1 nA at fast.
+Bad start at slow
+   The stage 2 PMOS bias settled in about 45 ns behind its coupling capacitors, and the held NMOS gates sat too
+   low, so the first periods after READY were at 52 to 68% of the settled swing with both outputs up by 0.2 V.
+   A 1:1 sink for the PMOS diode, 10 kohm bias resistors and a stronger replica gave 97.6%.
 
-Leakage fixes that cost swing
-   A longer reference switch (L = 0.4 um), tried to cut leakage, dropped 0.12 V and took the slow swing down to
-   53.7%, so it went back to 0.13 um at a cost of about 15 nA at fast. The PMOS-bias sink had the full supply
-   across it in power-down and leaked 40 nA at fast. It is now stacked with a switch that opens in power-down.
+Parked level and park time
+   The drivers' gate feedthrough at 10 GHz lifted the parked outputs to 52.6 mV against a 0.5 um park NMOS, so
+   the park devices are 1.5 um in two fingers (30 mV). A short drain pull-up fed the outputs through drivers
+   that were still on when PD rose, and parking took 2.2 ns at fast. A 1 um pull-up parks them in 0.5 ns.
+
+Power-down current
+   Stacking the source switches cut about 20 nA but left their drains and a driver node set only by leakage,
+   so that was reverted. The switches open in power-down with their drains held at the supply by long
+   pull-ups, and the buffer draws 90 nA at fast.
+
+Crossings missed
+   At slow and 85 C the swing is 45.9% at 11.2 GHz (52.6% at 10 GHz) with 18.7 mV of tail margin, and at fast
+   and 85 C at 1.08 V the tail margin is 38.9 mV (block bench). More current than the power budget allows, or
+   a reference with another temperature behaviour, would be needed. These stand in the list of open items.
 
 Sequencer
 ---------
