@@ -27,7 +27,7 @@ Vbuffer vdd_buffer 0 {vdd}
 Bcm vbp_core vbp_amp V={inject*2m}*(sin(7.539822e7*time)+sin(2.261947e8*time)+sin(3.769911e8*time)+sin(5.654867e8*time))
 Btail vbn_core vbn_amp V={inject*2m}*(sin(9.424778e7*time)+sin(2.073451e8*time)+sin(3.204425e8*time)+sin(4.900885e8*time)+sin(6.597345e8*time))
 Vamplitude tailref_amp joint 0
-Vload joint tailref_load 0
+Vtailload joint tailref_load 0
 Bamplitude 0 joint I={inject*1u}*(sin(3.769911e7*time)+sin(1.507964e8*time)+sin(2.638938e8*time)+sin(4.146902e8*time))
 
 .options reltol=1e-4
@@ -37,14 +37,14 @@ set wr_singlescale
 foreach run 1 0
   alterparam inject = $run
   reset
-  save vbp_amp vbp_core vbn_amp vbn_core i(vamplitude) i(vload)
+  save vbp_amp vbp_core vbn_amp vbn_core i(vamplitude) i(vtailload)
   tran 2p 370n 90n 2p
   let cm_amp = v(vbp_amp)
   let cm_core = v(vbp_core)
   let tail_amp = v(vbn_amp)
   let tail_core = v(vbn_core)
   let amplitude_amp = i(vamplitude)
-  let amplitude_load = i(vload)
+  let amplitude_load = i(vtailload)
   set table = stability_reference.txt
   if $run = 1
     set table = stability_injected.txt

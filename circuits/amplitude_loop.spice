@@ -1,0 +1,61 @@
+* Amplitude loop: tank peak detector against a replica, steering the tail reference current
+.subckt amplitude_loop tankp tankn tailref nbias pbias pd vdd vss
+
+* target divider
+XMHD dtop pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XRD1 dtop v1 vss rppd w=0.5u l=128u b=0
+XRD2 v1 v0 vss rppd w=0.5u l=44u b=0
+XRD3 v0 vmid vss rppd w=0.5u l=188u b=0
+XRD4 vmid vss vss rppd w=0.5u l=118u b=0
+XCV1 v1 vss cap_cmim w=8u l=8u
+XCV0 v0 vss cap_cmim w=8u l=8u
+
+* peak detector
+XMHF fsup pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XCD1 tankp dg1 cap_cmim w=2.6u l=2.6u
+XCD2 tankn dg2 cap_cmim w=2.6u l=2.6u
+XRB1 dg1 v0 vss rppd w=0.5u l=49u b=0
+XRB2 dg2 v0 vss rppd w=0.5u l=49u b=0
+XMD1 fsup dg1 peak vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMD2 fsup dg2 peak vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMSP peak nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XCPK peak vss cap_cmim w=8u l=8u
+
+* replica detector
+* One follower at the whole sink current matches the detector, where one side conducts at a time.
+XMR1 fsup v1 ref vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMSR ref nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XCRF ref vss cap_cmim w=8u l=8u
+
+* error amplifier
+* A Miller integrator, so that the first stage's output stays put while the level swings and its
+* systematic offset does not move the amplitude. The inputs are degenerated for the slew rate.
+XMHA asup pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMOT1 otail1 pbias asup vdd sg13_lv_pmos w=3u l=0.3u ng=1
+XMOT2 otail2 pbias asup vdd sg13_lv_pmos w=3u l=0.3u ng=1
+XRDO otail1 otail2 vss rppd w=0.5u l=29u b=0
+XMO1 om ref otail1 vdd sg13_lv_pmos w=4u l=1u ng=1
+XMO2 ox peak otail2 vdd sg13_lv_pmos w=4u l=1u ng=1
+XMOM1 om om vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMOM2 ox om vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMOS level ox vss vss sg13_lv_nmos w=6u l=1u ng=1
+XMOL level pbias asup vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XROZ level ozero vss rppd w=0.5u l=20u b=0
+XCC ozero ox cap_cmim w=15u l=15u
+
+* tail reference current, steered between its minimum and maximum
+XMRA st pbias asup vdd sg13_lv_pmos w=48u l=0.3u ng=8
+XMQ1 tailref level st vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMQ2 vss vmid st vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMMIN tailref pbias asup vdd sg13_lv_pmos w=3u l=0.3u ng=1
+
+* power-down levels
+XMPL level pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPM om pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPX ox pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPO1 otail1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPO2 otail2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPS st pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPP peak pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPR ref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends amplitude_loop
