@@ -37,6 +37,8 @@ check: test signoff
 # fails is recorded as failed and the others go on (make -k -j N crossings).
 CROSSINGS := slow_hot fast_cold_low fast_hot_low capwcs_ff capbcs_ss
 BLOCK_BENCHES := varactor bank buffer core_osc
+# the whole-macro harness at its hardest point: code 7, VT 1.0 V, through the final window of its post (200 to 250 ns)
+PARAMS_core_osc := --param code=7 --param vtune=1.0 --param tstop=255n
 CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/result.txt))
 
 crossings: $(CROSSING_RUNS)
@@ -46,7 +48,7 @@ crossings: $(CROSSING_RUNS)
 build/crossings/%/result.txt: views
 	@mkdir -p $(@D)
 	@python3 scripts/run_block.py benches/blocks/$(word 1,$(subst /, ,$*)).sp --corner $(word 2,$(subst /, ,$*)) \
-	  --out $(@D) > $(@D)/figures.txt 2>&1; status=$$?; \
+	  $(PARAMS_$(word 1,$(subst /, ,$*))) --out $(@D) > $(@D)/figures.txt 2>&1; status=$$?; \
 	  { echo "== $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*)): exit $$status"; cat $(@D)/figures.txt; } > $@
 
 # Held tuning points against the tune bench, outside CI: interpolation between the tune bench's points, and

@@ -1,6 +1,4 @@
 squall-tank band ends: codes 0 and 7 at VT 1.0 and 0.2 V, each read once the amplitude loop has settled
-.include $ROOT/circuits/cap_bank.spice
-.include $ROOT/circuits/vco_core.spice
 .include $ROOT/circuits/squall_tank.spice
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice

@@ -1,6 +1,4 @@
 squall-tank active power at the band ends: code 0 at VT 0.2 V and code 7 at VT 1.0 V
-.include $ROOT/circuits/cap_bank.spice
-.include $ROOT/circuits/vco_core.spice
 .include $ROOT/circuits/squall_tank.spice
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice

@@ -2,18 +2,22 @@
 .subckt amplitude_loop tankp tankn tailref nbias pbias pd vdd vss
 
 * target divider
+* v1 - v0 = 0.123 V is the detected swing a side at regulation; with the coupling ratio of about 0.76 in
+* the drawn core (5 um plates against the follower gate and its wiring) that holds the tank near 0.45 V.
 XMHD dtop pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XRD1 dtop v1 vss rppd w=0.5u l=128u b=0
-XRD2 v1 v0 vss rppd w=0.5u l=44u b=0
+XRD1 dtop v1 vss rppd w=0.5u l=123u b=0
+XRD2 v1 v0 vss rppd w=0.5u l=49u b=0
 XRD3 v0 vmid vss rppd w=0.5u l=188u b=0
 XRD4 vmid vss vss rppd w=0.5u l=118u b=0
 XCV1 v1 vss cap_cmim w=8u l=8u
 XCV0 v0 vss cap_cmim w=8u l=8u
 
 * peak detector
+* The 5 um coupling plates (about 40 fF) keep the follower gate's own and wiring capacitance, some 12 fF,
+* from dividing the swing much: at 2.6 um the drawn core read half of the schematic's swing.
 XMHF fsup pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XCD1 tankp dg1 cap_cmim w=2.6u l=2.6u
-XCD2 tankn dg2 cap_cmim w=2.6u l=2.6u
+XCD1 tankp dg1 cap_cmim w=5u l=5u
+XCD2 tankn dg2 cap_cmim w=5u l=5u
 XRB1 dg1 v0 vss rppd w=0.5u l=49u b=0
 XRB2 dg2 v0 vss rppd w=0.5u l=49u b=0
 XMD1 fsup dg1 peak vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -29,10 +29,8 @@ XG2PA en2 code_b2 stack2 vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XG2NS stack2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * band placement
-* 36 fF across the tank puts code 3 at VT 0.6 V on 10.0 GHz. Two plates face opposite ways so that each
-* tank node sees one top and one bottom plate.
-XCF1 tankp tankn cap_cmim w=3.4u l=3.4u
-XCF2 tankn tankp cap_cmim w=3.4u l=3.4u
+* None: the drawn core's wiring puts about 36 fF across the tank, as much as the band placement capacitors
+* that centred code 3 at VT 0.6 V on 10.0 GHz in the schematic, so the schematic alone runs about 7% high.
 
 * units
 XU0 tankp tankn en0 vdd vss bank_unit

@@ -2,8 +2,11 @@
 
 Magic gives every finger of a multi-finger MOS a device of its own. Fingers with the same gate, bulk,
 model, length and pair of source and drain nets become one device with the summed width, finger count
-and junctions, and parasitic capacitors between the same two nets become one. Everything else, the port
-order and the net names are kept.
+and junctions, and parasitic capacitors between the same two nets become one. A coupling capacitor under
+COUPLING_MIN goes to ground at both of its nets, as parasitic extractors do with a coupling threshold: Magic
+couples almost every pair of the core's 145 nets, mostly by hundredths of a femtofarad, and that dense
+matrix doubled the simulator's time a nanosecond against the schematic. Each net keeps its whole
+capacitance. Everything else, the port order and the net names are kept.
 """
 
 import argparse
@@ -16,6 +19,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 AREAS = ("ad", "as")
 LENGTHS = ("pd", "ps")
+COUPLING_MIN = 0.5e-15  # couplings of 0.5 fF and more stay; about 700 of Magic's 2,600 in vco_core
+GROUND = "vss"
 
 
 def number(text):
@@ -92,6 +97,23 @@ def merge_mos(fingers):
     return " ".join([first.name, first.d, first.g, first.s, first.b, first.model, *words])
 
 
+def lumped(capacitors):
+    """Capacitors by net pair, with couplings under COUPLING_MIN moved to ground at both ends."""
+    kept = {}
+    to_ground = {}
+    for (a, b), (name, value) in capacitors.items():
+        if GROUND in (a, b) or value >= COUPLING_MIN:
+            kept[(a, b)] = (name, value)
+        else:
+            for net in (a, b):
+                to_ground[net] = to_ground.get(net, 0.0) + value
+    for net, value in sorted(to_ground.items()):
+        pair = tuple(sorted((net, GROUND)))
+        name, total = kept.get(pair, (f"Clumped_{net}", 0.0))
+        kept[pair] = (name, total + value)
+    return kept
+
+
 def merge(text):
     """The merged netlist, and the device and capacitor counts before and after."""
     lines = joined(text)
@@ -108,10 +130,11 @@ def merge(text):
         elif head == ".ends":
             for fingers in groups.values():
                 out.append(merge_mos(fingers))
-            for (a, b), (name, value) in capacitors.items():
+            kept = lumped(capacitors)
+            for (a, b), (name, value) in kept.items():
                 out.append(f"{name} {a} {b} {value:.6g}")
             counts["mos"][1] = len(groups)
-            counts["capacitors"][1] = len(capacitors)
+            counts["capacitors"][1] = len(kept)
             groups, capacitors, inside = {}, {}, False
         elif inside and head.startswith("x") and len(words) > 5 and words[5] in MOS:
             finger = Finger(words)

@@ -202,16 +202,31 @@ class Blocks:
             middle.add(self.tie("ptap"), left=left + macro.extent.width() + 600)
             cursor = end + BANK_GAP
 
-        # band placement capacitors, each stacked across to the far line, then the detector coupling and
-        # the common-mode sense resistors
-        fixed = [take(f"{bank}{leaf}") for leaf in ("xcf1", "xcf2")]
-        upper = self.tank_capacitor(fixed[0], "top", other=True)
-        lower = self.tank_capacitor(fixed[1], "top", other=True)
-        tankp_row.add(upper, left=cursor, flip=True)
-        tankn_row.add(lower, left=cursor, mirror=True)
-        cursor += upper.extent.width() + BANK_GAP
+        # band placement capacitors, if the bank has them, each stacked across to the far line; then the
+        # detector coupling and the common-mode sense resistors
+        fixed = [find[path] for path in (f"{bank}xcf1", f"{bank}xcf2") if path in find]
+        if fixed:
+            placed.update(device.path for device in fixed)
+            upper = self.tank_capacitor(fixed[0], "top", other=True)
+            lower = self.tank_capacitor(fixed[1], "top", other=True)
+            tankp_row.add(upper, left=cursor, flip=True)
+            tankn_row.add(lower, left=cursor, mirror=True)
+            cursor += upper.extent.width() + BANK_GAP
         cursor = pair(self.tank_capacitor(take(f"{prefix}xamplitude.xcd1"), "top"),
-                      self.tank_capacitor(take(f"{prefix}xamplitude.xcd2"), "top"), cursor) + BANK_GAP
+                      self.tank_capacitor(take(f"{prefix}xamplitude.xcd2"), "top"), cursor) + 600
+
+        # the detector's followers and bias resistors sit beside their coupling capacitors: the coupling
+        # is a few fF, so the follower's gate net must stay short or its wiring divides the swing
+        amplitude = f"{prefix}xamplitude."
+        end = cursor
+        for row, flip, leaves in ((tankp_row, True, ("xrb1", "xmd1")), (tankn_row, False, ("xrb2", "xmd2"))):
+            x = cursor
+            for macro in (self.resistor(take(amplitude + leaves[0])), self.transistor(take(amplitude + leaves[1])),
+                          self.tie("ptap")):
+                row.add(macro, left=x, flip=flip)
+                x += macro.extent.width() + 600
+            end = max(end, x)
+        cursor = end - 600 + BANK_GAP
 
         # the varactor coupling goes between the pairs' capacitors, over the middle of the core
         varactor = [self.tank_capacitor(take(f"{prefix}xvaractor.{leaf}"), "top") for leaf in ("xcp", "xcn")]

@@ -47,3 +47,16 @@ def test_a_netlist_cut_off_inside_its_subcircuit_fails():
     text = (ROOT / "tests" / "cases" / "extracted_fingers.spice").read_text().replace(".ends pair\n", "")
     with pytest.raises(ValueError):
         merge_fingers.merge(text)
+
+
+def test_small_couplings_go_to_ground_at_both_nets():
+    text, counts = merge_fingers.merge((ROOT / "tests" / "cases" / "extracted_couplings.spice").read_text())
+    capacitors = {frozenset(words[1:3]): merge_fingers.number(words[3])
+                  for words in devices(text).values() if words[0].startswith("C")}
+    # the 0.8 fF coupling stays; 0.2 fF and 0.05 fF land on ground at each end
+    assert capacitors[frozenset({"tankp", "tankn"})] == pytest.approx(0.8e-15, rel=1e-6)
+    assert capacitors[frozenset({"tankp", "vss"})] == pytest.approx(3.2e-15, rel=1e-6)
+    assert capacitors[frozenset({"gate", "vss"})] == pytest.approx(0.25e-15, rel=1e-6)
+    assert capacitors[frozenset({"tankn", "vss"})] == pytest.approx(0.05e-15, rel=1e-6)
+    assert frozenset({"tankp", "gate"}) not in capacitors
+    assert counts["capacitors"] == [4, 4]

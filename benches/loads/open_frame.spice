@@ -1,5 +1,12 @@
 * Opened macro: core_open with the coil, buffer, wire loads, pins and divider, for the loop and supply benches
+* the schematic blocks of vco_core, which core_open joins with its loops and supplies opened
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/tail_mirror.spice
+.include $ROOT/circuits/amplitude_loop.spice
+.include $ROOT/circuits/gate_bias.spice
 .include $ROOT/circuits/cap_bank.spice
+.include $ROOT/circuits/bank_unit.spice
+.include $ROOT/circuits/varactor.spice
 .include $ROOT/build/benches/core_open.spice
 .include $ROOT/benches/loads/divider_input.spice
 

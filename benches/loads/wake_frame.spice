@@ -1,6 +1,4 @@
 * Wake-up frame: macro, sequencer in d_cosim, REF and PD through kit cells
-.include $ROOT/circuits/cap_bank.spice
-.include $ROOT/circuits/vco_core.spice
 .include $ROOT/circuits/squall_tank.spice
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
