@@ -2,8 +2,9 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# The drawn core first: its DRC, LVS and core row judge the extracted netlist that the whole macro runs.
 CONFIGS := $(sort $(wildcard signoff/*.toml))
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter %vco_core.toml,$(CONFIGS)) $(filter-out %.limits.toml %vco_core.toml,$(CONFIGS))
 
 .PHONY: all views wake check test signoff plots clean crossings tune-held
 
@@ -39,6 +40,7 @@ CROSSINGS := slow_hot fast_cold_low fast_hot_low capwcs_ff capbcs_ss
 BLOCK_BENCHES := varactor bank buffer core_osc
 # the whole-macro harness at its hardest point: code 7, VT 1.0 V, through the final window of its post (200 to 250 ns)
 PARAMS_core_osc := --param code=7 --param vtune=1.0 --param tstop=255n
+POST_core_osc := squall_tank.post_core_osc
 CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/result.txt))
 
 crossings: $(CROSSING_RUNS)
@@ -49,6 +51,8 @@ build/crossings/%/result.txt: views
 	@mkdir -p $(@D)
 	@python3 scripts/run_block.py benches/blocks/$(word 1,$(subst /, ,$*)).sp --corner $(word 2,$(subst /, ,$*)) \
 	  $(PARAMS_$(word 1,$(subst /, ,$*))) --out $(@D) > $(@D)/figures.txt 2>&1; status=$$?; \
+	  $(if $(POST_$(word 1,$(subst /, ,$*))),[ $$status -ne 0 ] || { SIGNOFF_DIR=$(@D) python3 -m \
+	  $(POST_$(word 1,$(subst /, ,$*))) >> $(@D)/figures.txt 2>&1 || status=$$?; };) \
 	  { echo "== $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*)): exit $$status"; cat $(@D)/figures.txt; } > $@
 
 # Held tuning points against the tune bench, outside CI: interpolation between the tune bench's points, and

@@ -1,5 +1,10 @@
 squall-tank noise: Leeson estimate at code 3, VT 0.6 V
 .include $ROOT/circuits/squall_tank.spice
+* the resonator below is built from the schematic blocks, since the extracted vco_core is one flat cell
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cap_bank.spice
+.include $ROOT/circuits/bank_unit.spice
+.include $ROOT/circuits/varactor.spice
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
 
@@ -32,11 +37,12 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 ma
 * The same blocks around a second core whose pairs are held off (NMOS gates and sources at 0 V, PMOS
 * gates at VDD). At the macro's own DC point the pairs carry the tail current and their negative
 * conductance would hide the tank loss. The gate bias is left out. Its 200 kohm tank sense is stood
-* in for by the two 100 kohm resistors that hold the tank at VDD/2.
+* in for by the two 100 kohm resistors that hold the tank at VDD/2. PDB is high, so the tank pull-ups are off.
+* The resonator has no wiring of the drawn core, so its resonance sits above the macro's.
 * Note that the kit's PSP gives the varactor induced gate noise while its quasi-static .ac shows none of
 * the matching channel loss, so the resonator's noise factor reads near 2. It is kept, and the estimate
 * leans high by up to 3 dB.
-Xrcore rtankp rtankn rgn1 rgn2 rgp1 rgp2 0 0 vdd 0 vdd 0 core
+Xrcore rtankp rtankn rgn1 rgn2 rgp1 rgp2 0 0 vdd vdd vdd 0 core
 Xrbank rtankp rtankn code0 code1 code2 0 vdd 0 cap_bank
 Xrvaractor rtankp rtankn vt 0 vdd 0 varactor
 Xrcoil rtankp rtankn coil

@@ -18,7 +18,8 @@ Vload vdd_load 0 {vdd}
 Vbench vbench 0 {vdd}
 
 .if (logic == 0)
-* macro at one band end, woken with 30 ns of precharge
+* macro at one band end, woken with 30 ns of precharge and read from 100 to 116 ns, once the amplitude
+* loop has settled: from 62 ns it still read the tail current of the overshoot after PRE
 Vcode0 code0 0 {bit*vdd}
 Vcode1 code1 0 {bit*vdd}
 Vcode2 code2 0 {bit*vdd}
@@ -56,7 +57,7 @@ foreach code 0 7
   alterparam tune = $&tune
   reset
   save v(tankp) v(tankn) v(vdd) i(vdd)
-  tran 2p 76n 60n 2p
+  tran 2p 116n 98n 2p
   let tank = v(tankp) - v(tankn)
   let power = -v(vdd) * i(vdd)
   set table = power_code{$code}.txt

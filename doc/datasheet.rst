@@ -11,20 +11,23 @@ Operation
 ---------
 
 The tank is a 1.0 nH differential coil (Q of 12 at 10 GHz, outside the drawn core) against the core's own
-capacitance, a fixed 36 fF, a 3-bit bank of seven equal units and a PMOS inversion-mode varactor. The bank adds
-about 13.8 fF a unit, so frequency falls with code, and the varactor adds capacitance as VT rises, so frequency
-falls with VT too (Kvco is negative).
+capacitance and wiring (about 36 fF across the tank in the drawn core), a 3-bit bank of seven equal units and a
+PMOS inversion-mode varactor. The bank adds about 13.8 fF a unit, so frequency falls with code, and the varactor
+adds capacitance as VT rises, so frequency falls with VT too (Kvco is negative).
 
 The complementary cross-coupled pair is AC-coupled to its own gates through cap_cmim, so the gates can be biased
-apart from the tank. A replica sets the NMOS gates (VBN) below threshold, and a common-mode loop sets the PMOS
-gates (VBP) so that the tank's DC level stays at about 0.525 VDD. The tail mirror's legs follow CODE, so the
-tail current grows as the bank closes and the amplitude stays about level across the band.
+apart from the tank. Three loops hold the bias. An amplitude loop detects the tank's peak against a replica and
+steers the tail mirror's reference current between a minimum and a maximum, so the swing stays near 0.45 V
+across the band and the corners. A tail-voltage loop sets the NMOS gates (VBN) so that the tail node keeps its
+headroom, and a common-mode loop sets the PMOS gates (VBP) so that the tank's DC level stays near 0.56 VDD.
+In power-down every loop output has a level of its own, and the amplitude loop parks at its maximum current so
+that the wake starts with the most gain.
 
 Wake-up is sequenced. While PRE is high the precharge switches hold the four core gates at class-B start levels,
-where the pair has full small-signal gain, with the PMOS start level still taken from the common-mode loop. The
-sequencer synchronises PD to REF in two flip-flops, counts three cycles of precharge and releases PRE, then
-counts thirteen more and raises READY, 170 to 180 ns after PD falls. After PRE falls, the gates relax through
-their rppd bias resistors to the class-C levels.
+where the pair has full small-signal gain; the loops run during PRE, and PRE only switches their outputs onto
+the gates. The sequencer synchronises PD to REF in two flip-flops, counts three cycles of precharge and releases
+PRE, then counts thirteen more and raises READY, 170 to 180 ns after PD falls. After PRE falls, the gates relax
+through their rppd bias resistors to the class-C levels set by the loops.
 
 The output buffer is an AC-coupled NMOS CML pair followed by CMOS inverters whose NMOS and PMOS gates are biased
 apart, so the two thresholds never stack against VDD. It drives the divider's CML input stage.

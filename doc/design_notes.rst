@@ -153,6 +153,100 @@ Bench traps in the loop measurement
    the injection is chosen by a numeric loop. After a reset, d_cosim came back with no co-simulator ports, so
    a deck that wakes twice does it in one transient with a PD pulse between the two wake-ups.
 
+Loops and the drawn core
+------------------------
+
+Amplitude short of its target at slow
+   The amplitude loop steers the tail reference between a minimum and a maximum leg. In the whole-macro
+   harness (benches/blocks/core_osc.sp, schematic, code 3, VT 0.6 V, PRE released 45 ns after PD) it held
+   0.432 V at typical and 0.502 V at fast, settled 77 and 65 ns after PD, but only 0.321 V at slow, where the
+   maximum leg runs out. At the maximum the start margin at code 7 reads 1.60 at slow and 0 C and 1.52 at
+   85 C (start_margin bench, schematic core_open), just over its row of 1.5.
+
+Detector gates loaded by their wiring
+   The first drawn core ran at 9.14 GHz (typical) to 9.25 GHz (fast) with 0.85 V of tank swing, against
+   9.98 GHz and 0.45 V for the schematic, in the core bench (signoff/vco_core.toml). The detector's 2.6 um
+   coupling plates sat in the tank strip while their followers sat in the amplitude loop's rows, so each
+   follower gate carried 78 to 115 fF of wire against about 10 fF of coupling: the detector saw a tenth of the
+   swing and the loop stayed at its maximum current. The followers and their bias resistors now sit beside the
+   plates (8 to 11 fF a gate), and the plates grew to 5 um so that what wiring is left divides the swing by
+   about 0.76 instead of 0.49. The target divider moved up by 12 mV to match. The extracted core then held
+   0.44 V at typical.
+
+Tank frequency 7% low after extraction
+   With the detector mended, the extracted core still ran 7.3% below the schematic at the same swing (9.22
+   against 9.95 GHz at 0.86 V, a 90 ns run of the core bench at typical). The core's gate nets carry about
+   14 fF of wiring each behind 12 and 13 um coupling capacitors, and the tank lines about 25 fF a side against
+   the 8 fF of the schematic's estimate: about 36 fF across the tank in all, as much as the band placement
+   capacitors. Those were taken out of the bank. The extracted core then gives 9.81, 9.67 and 10.01 GHz at
+   typical, slow and fast (core bench, code 3, VT 0.6 V), and the schematic alone runs about 7% high.
+
+Extracted netlist twice as slow
+   Magic couples almost every pair of the core's 145 nets, 2,608 capacitors after merging, most of them
+   hundredths of a femtofarad. That dense matrix took 4.2 s of CPU a simulated nanosecond in the core bench
+   against 2.2 s for the schematic. The project's extraction (layout/merge_fingers.py) now moves couplings
+   under 0.5 fF to ground at both nets, as extractors do with a coupling threshold, keeping each net's whole
+   capacitance; about 650 capacitors are left and a 90 ns run took 2.1 s a nanosecond against 1.9 s for the
+   schematic.
+
+Device probes lost in extraction
+   The conduction bench probes the core devices by name, and the extracted netlist renumbers them, so it runs
+   core_open, the schematic blocks with every loop joined, and says so. The stability, start-margin and
+   power-down benches open the core at its loops and supplies and run core_open for the same reason.
+
+Amplitude loop slow to settle at slow (open)
+   In the first CI run of the drawn core the wake at slow settled 142 ns after PD and its ripple read 7.1%
+   against 5%, and the band-end amplitude drifted 1.6 to 2.2% within its windows against 1%. A probed run of
+   the core bench at slow showed the error amplifier's first stage driving ox to 0.73 V while the tank builds
+   up, far past the 0.35 V at which its output stage holds the tail at the maximum; ox then slews back at
+   about 4.5 mV/ns with the 1.5 uA that the degenerated input pair can steer into the 340 fF Miller
+   capacitor, and the loop takes hold only about 95 ns after the start. These are the attempts at the ripple
+   row at slow, on the extracted core in the whole circuit (wake bench):
+
+   1. The loop as landed: settled at 141.8 ns, ripple 7.13%, final amplitude 0.383 V (first CI run).
+   2. A switch holding ox at the first stage's mirror level during PRE, within 20 mV of ox in regulation:
+      settled at 143.2 ns, ripple 7.63%, so the wind-up before PRE falls is not what holds the wake back, and
+      the switch was taken out again.
+
+   The next step is a faster loop at slow, its input pair and Miller capacitor resized together with its
+   stability, which the stability bench does not read yet (see Loop gain reading unity).
+
+Loop gain reading unity (open)
+   In the first CI run of the drawn core the stability bench read the common-mode and tail loops at
+   |T| = 1.00 and a phase of 180 deg at their two lowest tones (12 and 36 MHz, 15 and 33 MHz) at every corner,
+   which gives margins of 0 to 1 deg, and found no unity crossing for the amplitude loop. The injected and the
+   reference runs differ by 1 to 3 mV rms at the break nodes, and the break's two sides move almost equally at
+   those tones, which points at the measurement rather than at the loops: the wakes settle and their ripple
+   stays at 2.4 to 3.4% at typical and fast. It is not found yet, so the three stability rows stay open.
+
+Power read before the loop settled
+   The power bench read its window 32 to 46 ns after PRE, while the amplitude loop was still bringing the tank
+   down from its overshoot after the start, and gave 4.502 mW at typical against 4.5 mW. It now reads 70 to 86
+   ns after PRE.
+
+VT pin check reading the carrier
+   Three of the five mismatch samples of the tune bench failed at their first point, with the VT pin 1.05 to
+   1.44 mV off 0.2 V, while its mean over the window was 0.02 mV off (sample 2, first CI run of the drawn
+   core). The varactor couples a ripple of about 1.5 mV at the carrier's second harmonic into the pin's 0.5 pF,
+   and the check took the largest sample. The tune and amplitude posts now hold each 0.2 ns mean of the pin
+   (two carrier periods) within 1 mV, which still fails a step that has not settled.
+
+VT points too short for the varactor's gate bias
+   With the carrier taken out, every tune run still failed at its second point, with the pin 3.1 to 4.2 mV off
+   0.35 V when the window opened 2.5 ns after the step. The varactor gates are biased through dividers of
+   about 5 kohm and 2.2 ns, so a VT step charges the channel into the gates and the gates back through the
+   pin's 1 kohm. At 8 ns a point, a tune run at fast still read 1.2 to 1.4 mV at every code's last point,
+   after the 0.15 V step to 1.0 V, the pin error decaying with a time constant of about 2.4 ns; the points now
+   hold 10 ns each, which puts that point near 0.8 mV when its window opens. Faster gate bias would cost about
+   180 uW, which the active-power row has no room for.
+
+Bench traps in the drawn core
+   A planted fault that swapped two node names in the core also moved a coupling capacitor to the other tank
+   line in the drawn core, whose strip places the capacitors by line, so the fault's build failed LVS before any
+   row could catch it. The fault's build now makes only core_open, which the start-margin bench reads. The
+   crossings target first ran the whole-macro harness with no code, VT or stop time and ngspice refused it;
+   the target now gives code 7, VT 1.0 V and 255 ns.
+
 Output buffer
 -------------
 

@@ -139,6 +139,21 @@ def ripple_pct(centres, amplitudes, start, stop):
     return 100.0 * (values.max() - values.min()) / values.mean()
 
 
+def held_error(time, values, target, start, stop, width=0.2e-9):
+    """Largest error of a held pin against its target, in means over windows of width from start.
+
+    The tank's carrier couples a ripple of a few millivolts at 10 and 20 GHz into the VT pin through the
+    varactor; a mean over 0.2 ns (two carrier periods) takes it out and keeps any settling error, which
+    lasts nanoseconds."""
+    inside = (time >= start) & (time < stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    bins = np.floor((time[inside] - start) / width).astype(int)
+    held = values[inside]
+    means = [held[bins == index].mean() for index in np.unique(bins)]
+    return float(np.max(np.abs(np.array(means) - target)))
+
+
 def settled_time(times, values, final, tolerance):
     """First time after which every value stays within tolerance (a share) of final; None if never."""
     if times.size == 0:

@@ -5,7 +5,7 @@ import numpy as np
 from squall_tank import bench, measure
 
 # VT points of benches/endpoints.sp: (VT, window start, window stop)
-POINTS = ((1.0, 90e-9, 96e-9), (0.2, 156e-9, 162e-9))
+POINTS = ((1.0, 170e-9, 176e-9), (0.2, 236e-9, 242e-9))
 PIN_TOLERANCE = 1e-3
 
 
@@ -14,8 +14,7 @@ def points(folder, code):
     table = measure.read_table(folder / f"ends_code{code}.txt", ["time", "tank", "vt_pin"])
     figures = []
     for vt, start, stop in POINTS:
-        held = table["vt_pin"][(table["time"] >= start) & (table["time"] <= stop)]
-        if held.size == 0 or np.max(np.abs(held - vt)) > PIN_TOLERANCE:
+        if measure.held_error(table["time"], table["vt_pin"], vt, start, stop) > PIN_TOLERANCE:
             raise measure.MeasureError(f"the VT pin is not held at {vt} V in the window of code {code}")
         _, amplitude, _, drift = bench.settled_point(table["time"], table["tank"], start, stop)
         figures.append((amplitude, drift))

@@ -3,7 +3,7 @@
 from squall_tank import bench, measure
 from squall_tank.post_pd import time_mean
 
-WINDOW = (62e-9, 76e-9)
+WINDOW = (100e-9, 116e-9)
 LOGIC_SPAN = 200e-9
 CODES = (0, 7)
 MIN_SWING = 0.1

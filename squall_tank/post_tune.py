@@ -5,11 +5,11 @@ import numpy as np
 from squall_tank import bench, measure
 
 # schedule of benches/tune.sp
-FIRST, SETTLE, STEP, MEASURE = 50e-9, 12e-9, 4.5e-9, 2e-9
+FIRST, SETTLE, STEP, MEASURE = 50e-9, 12e-9, 10e-9, 2e-9
 VT_POINTS = (0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0)
 PERIOD = SETTLE + len(VT_POINTS) * STEP
 CODES = range(8)
-# largest error of the VT pin against its point while the point is read
+# largest error of the VT pin against its point while the point is read, in 0.2 ns means
 PIN_TOLERANCE = 1e-3
 
 
@@ -28,10 +28,7 @@ def body():
         freqs = []
         for vt, start, stop in point_windows(code):
             # the VT edge at the end of the window takes 0.1 ns
-            held = table["vt_pin"][(table["time"] >= start) & (table["time"] < stop - 0.1e-9)]
-            if held.size == 0:
-                raise measure.MeasureError(f"no VT samples in the window of code {code} at {vt} V")
-            pin_error = float(np.max(np.abs(held - vt)))
+            pin_error = measure.held_error(table["time"], table["vt_pin"], vt, start, stop - 0.1e-9)
             if pin_error > PIN_TOLERANCE:
                 raise measure.MeasureError(
                     f"the VT pin is {1e3 * pin_error:.2f} mV off {vt} V in the window of code {code}")

@@ -226,3 +226,11 @@ def test_code_step_between_points():
     grid = np.linspace(0.2, 1.0, 80001)
     exact = np.min((10.2 - 0.15 * (1.0 + np.tanh((grid - 0.62) / 0.03))) - (10.1 - 0.15 * (1.0 + np.tanh((grid - 0.58) / 0.03))))
     assert measure.code_step({0: (vt, upper), 1: (vt, lower)}) == pytest.approx(exact, abs=0.01)
+
+
+def test_held_error_takes_out_the_carrier_but_keeps_a_slip():
+    time = np.arange(0, 4e-9, 2e-12)
+    ripple = 0.2 + 1.5e-3 * np.sin(2 * np.pi * 20e9 * time)
+    assert measure.held_error(time, ripple, 0.2, 0, 4e-9) < 0.05e-3
+    slipped = ripple + np.where(time >= 2e-9, 1.2e-3, 0.0)
+    assert measure.held_error(time, slipped, 0.2, 0, 4e-9) == pytest.approx(1.2e-3, abs=0.05e-3)

@@ -242,7 +242,8 @@ def write_tune_tables(folder, vt_slip=None, slip=0.2):
                 late = segment & (time >= stop - 0.5 * post_tune.MEASURE)
                 amplitude[late] = 1.01 * level
     if vt_slip is not None:
-        vt_column[np.argmin(np.abs(time - vt_slip))] += slip
+        # the pin slips for 0.9 ns, as a VT step that has not settled would
+        vt_column[(time >= vt_slip) & (time < vt_slip + 0.9e-9)] += slip
     write_table(folder / "tune.txt", ["time", "tank", "vt_pin"], [time, tone(time, freq, amplitude), vt_column])
 
 

@@ -17,11 +17,16 @@ class-B start levels, releases them into class C and asserts READY once amplitud
           |   NMOS pair MN1/MN2 (class C)   |  gates AC-coupled, biased at VBN through rppd
           +---------------+-----------------+
                           | TAIL, tail cap
-              tail mirror, legs switched by CODE, PD switch
-  gate_bias: VBN, VBP (common-mode loop on the tank), precharge switches (PRE), PD levels
+              tail mirror, its reference steered by the amplitude loop, PD switch
+  amplitude_loop: tank peak detector against a replica -> tail reference between a minimum and a maximum
+  gate_bias: VBN (tail-voltage loop), VBP (common-mode loop on the tank), precharge switches (PRE), PD levels
   output_buffer: TANKP/TANKN -> CML stage -> CMOS stage -> OUTP/OUTN -> divider input stage
   sequencer: REF, PD -> PRE, READY
 ```
+
+The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core by a KLayout script on
+the kit's PCells (layout/vco_core.py; doc/layout.png), DRC and LVS clean, and extracted. The output buffer,
+the coil and the sequencer are not drawn.
 
 ## Results
 
@@ -71,13 +76,14 @@ doc/design_review.rst and every design failure met on the way is in doc/design_n
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the two levels above them (vco_core, squall_tank) |
+| layout/ | the KLayout script that draws vco_core from the block netlists, its router and device macros, and the finger merge of the extracted netlist (layout/layout.mk) |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis to sg13g2 cells (rtl/rtl.mk) |
 | benches/ | ngspice benches of the whole macro; benches/blocks/ holds the block benches, benches/loads/ the divider load and shared frames |
-| squall_tank/ | Python measurements (frequency, envelope, settling, covered span, overlap) and the bench post scripts |
-| scripts/ | the Yosys-netlist to SPICE converter |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
-| tests/ | pytest tests of the measurements and post scripts; tests/cases/ holds inputs written here |
+| squall_tank/ | Python measurements (frequency, envelope, settling, covered span, overlap, lock-in) and the bench post scripts |
+| scripts/ | the opened-core writer, the block-bench runner, the Yosys-netlist to SPICE converter and plot generators |
+| signoff/ | the sign-off configurations (the whole macro, the drawn core), their locked limits and the pending list |
+| doc/ | datasheet, design review, design notes and the layout picture |
+| tests/ | pytest tests of the measurements, post scripts and netlist tools; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
 
 ## Building and testing
 
@@ -87,11 +93,16 @@ that everything that failed is on the pending list (signoff/pending), which CI p
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view (the synthesised sequencer, its SPICE netlist and the d_cosim image) and runs the wake bench at typical |
+| `make` | builds every view (the synthesised sequencer and its SPICE netlist, the opened core, the drawn core's GDS and its merged extraction) and runs the wake bench at typical |
 | `make check` | the test command: runs the pytest tests and then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds from source and calls `make check` |
+| `make gds merged` | draws build/gds/vco_core.gds and writes the merged extraction build/extracted/vco_core_merged.spice |
+| `make -k -j 2 crossings` | the block benches once at each corner crossing, outside CI (build/crossings/summary.txt) |
+| `make tune-held` | held tuning points against the tune bench's short ones, outside CI |
 | `signoff sim signoff/squall_tank.toml BENCH --corner typical` | one bench at one corner, while designing |
 
 The tools come from the design machine's image: ngspice 45 with OSDI and d_cosim, Yosys with read_slang,
-Icarus Verilog 13 and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 needs numpy, scipy, pytest and
-matplotlib, which `.ci/run` installs with pip.
+Icarus Verilog 13, Magic and Netgen (which `signoff` runs for LVS and extraction), KLayout and the IHP SG13G2
+PDK under `$PDK_ROOT`. Python 3.11 needs numpy, scipy, pytest and matplotlib, which `.ci/run` installs with
+pip; the layout script needs KLayout's Python module, which `.ci/run` takes from `$PYTHON_EXE` (the machine's
+EDA Python) or installs with pip.
