@@ -294,8 +294,10 @@ Power-down current
 
 Crossings missed
    At slow and 85 C the swing is 45.9% at 11.2 GHz (52.6% at 10 GHz) with 18.7 mV of tail margin, and at fast
-   and 85 C at 1.08 V the tail margin is 38.9 mV (block bench). More current than the power budget allows, or
-   a reference with another temperature behaviour, would be needed. These stand in the list of open items.
+   and 85 C at 1.08 V the tail margin is 38.9 mV (block bench). The crossings run of the drawn core's landing
+   (make crossings) read the same. The power budget then had no room for more current; with the power read
+   once the amplitude loop settles it has about 0.67 mW, so more stage 1 current is the next step. The miss
+   at slow and 85 C stands in the list of open items.
 
 Sequencer
 ---------

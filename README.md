@@ -25,37 +25,72 @@ class-B start levels, releases them into class C and asserts READY once amplitud
 ```
 
 The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core by a KLayout script on
-the kit's PCells (layout/vco_core.py; doc/layout.png), DRC and LVS clean, and extracted. The output buffer,
-the coil and the sequencer are not drawn.
+the kit's PCells (layout/vco_core.py; doc/layout.png): 208.3 x 216.6 um, 45,127 um2, DRC clean and LVS matched
+in `signoff run signoff/vco_core.toml`. The output buffer, the coil and the sequencer are not drawn. The
+schematic of vco_core holds 171 MOS, 39 rppd and 33 MIM capacitors. Magic's extraction gives every finger a
+device of its own (493 MOS); the project signs off on its own extraction (layout/merge_fingers.py), which merges
+parallel fingers back to 172 MOS (the bank's dummy unit adds a switch and two plates), keeps the 39 rppd and 35
+MIM capacitors, and of Magic's 2,640 parasitic capacitors keeps 655: couplings under 0.5 fF go to ground at
+both of their nets, and each net keeps its whole capacitance. That extraction simulates at about 2.1 s of CPU
+a nanosecond of the core bench against 1.9 s for the schematic; Magic's own took 4.2 s.
 
 ## Results
 
-Every figure comes from the CI sign-off run of this landing (`signoff run signoff/squall_tank.toml`, 27 minutes
-on 8 cores), on the schematic of the whole circuit with estimated wire loads. Nothing is drawn or extracted yet
-and the behavioural model is not built yet. The verdict is SIGNOFF OPEN: every row not met stands in
-signoff/pending with its figure and reason. The slow corner is the open problem, because the core does not start
-at ss, 1.08 V and 0 C.
+Every figure below comes from the sign-off run of this landing in a fresh clone (`bash .ci/run`, which runs
+`signoff run` on signoff/vco_core.toml and then on signoff/squall_tank.toml). The netlist column says what was
+simulated: "extracted" is the whole macro with the drawn core's merged extraction in place of its blocks (the
+buffer, coil and tank-line wire loads stay schematic, since they are not drawn), and "schematic core_open" is
+the core's schematic blocks with its loops or supplies opened, for the benches that break a loop or probe a
+device by name, which the extracted netlist can't give; core_open carries none of the drawn core's wiring, so
+its tank resonates about 17% higher than the extracted one (start_margin bench, 12.4 against 10.6 GHz at code
+0). The verdict is SIGNOFF OPEN: every row not met stands
+in signoff/pending with its figure and reason, and signoff/vco_core.toml signs off (SIGNOFF PASS).
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| covered span (GHz) | 9.6 to 10.4 inside | 8.98 to 11.60 | no oscillation | 9.29 to 11.62 | open at slow |
-| overlap of adjacent codes (%) | at least 20 | 25.0 | no oscillation | 16.5 | open |
-| overlap under mismatch, 5 samples (%) | at least 20 | 24.6 worst | | | met |
-| code order, and under mismatch (MHz) | at least 0 | 207, 206 worst | no oscillation | 202 | open at slow |
-| amplitude, code 7 (V peak) | at least 0.3 at slow, 0 and 85 C | 0.50 | no start | | open |
-| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 0.14, 0.007, 0.16 | never settles | 0.37, 0.004, 0.36 | open at slow |
-| READY after PD falls (ns) | at most 200 | 179.1 | 179.1 (band-end wake) | 179.1 | open at slow |
-| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.95 | | | met |
-| swing at the divider input (% of VDD) | at least 50 | 69.8 | no swing | 82.8 | open at slow |
-| common-mode loop phase margin (deg) | at least 45 | 78 | 66 | -68 | open at fast |
-| active power (mW) | at most 4.5 at typical | 3.54 | | | met |
-| power-down current (uA) | at most 1 at fast | | | 0.92 | met |
-| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -105.8 | no oscillation | -108.7 | stretch |
-| conduction share of the period (%) | 40, stretch | 90 | | | stretch |
-| model against transistors, logic bench, flow | | | | | not built yet |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core frequency, code 3, VT 0.6 V (GHz), core bench | 9.6 to 10.4 | 9.81 | 9.67 | 10.01 | extracted core alone | met |
+| covered span (GHz), tune | 9.6 to 10.4 inside | 9.01 to 10.63 | 8.77 to 10.50 | 9.29 to 10.76 | extracted | met |
+| overlap of adjacent codes (%) | at least 20 | 36.9 | 35.9 | 28.4 | extracted | met |
+| overlap under mismatch, 5 samples (%) | at least 20 | 36.8 worst | | | extracted | met |
+| code step, and under mismatch (MHz) | at least 0 | 138.0, 136.9 worst | 146.5 | 127.3 | extracted | met |
+| drift within a tuning point: frequency, amplitude (%) | 0.05, 1 | 0.026, 2.92 | 0.015, 1.71 | 0.080, 3.65 | extracted | open |
+| amplitude (V peak): code 7 at slow, 0 and 85 C; code 0 at typical | at least 0.3 | 0.446 (code 0) | 0.389, 0.392 | | extracted | met |
+| amplitude drift at the band ends (%) | at most 1 at slow | | 1.005, 1.71 | | extracted | open |
+| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 3.32, 0.031, 3.31 | 7.33, 0.022, 7.13 | 2.40, 0.041, 2.43 | extracted | ripple open at slow |
+| wake settled, READY after PD falls (ns) | READY at most 200, after settling | 100.5, 178.7 | 141.8, 178.4 | 81.1, 178.8 | extracted | met |
+| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.70 | | | extracted | met |
+| swing at the divider input (% of VDD) | at least 50 | 70.9 | 61.1 | 70.8 | extracted | met |
+| OUTP, OUTN before READY (mV) | at most 50 | 34.9 | 36.2 | 29.4 | extracted | met |
+| active power (mW) | at most 4.5 at typical | 3.83 | | | extracted | met |
+| power-down current (uA) | at most 1 at fast | | | 0.626 | schematic core_open | met |
+| start margin at code 7 | at least 1.5 | 2.39 | 1.71 (0 C), 1.63 (85 C) | 3.01 | schematic core_open | met |
+| saturation margin (V) | at least 0 at typical | 0.076 | | | schematic core_open | met |
+| loop margins: common mode, tail, amplitude (deg) | at least 45 | no reading | no reading | no reading | schematic core_open | open |
+| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -106.6 | -106.3 | -105.6 | extracted, resonator schematic | stretch |
+| conduction share of the period (%) | 40, stretch | 75.6 | | | schematic core_open | stretch |
+| model against transistors, logic bench, flow | | | | | | not built yet |
 
-The datasheet (doc/datasheet.rst) explains the design and its curves. The review of the plan is in
-doc/design_review.rst and every design failure met on the way is in doc/design_notes.rst.
+The band-end wake (wake_ends) holds the same rows at codes 0 and 7; its ripple reads 5.30% at slow against 5%.
+The datasheet (doc/datasheet.rst) explains the design. The review of the plan is in doc/design_review.rst and
+every design failure met on the way is in doc/design_notes.rst.
+
+## Corner crossings
+
+Each block's shortest bench ran once outside CI (`make -k -j 2 crossings`, on the circuits of this landing,
+schematic blocks; the whole-macro harness at code 7, VT 1.0 V). Figures are from build/crossings/summary.txt
+of that run.
+
+| Bench | Figure | slow, 85 C | fast, 0 C, 1.08 V | fast, 85 C, 1.08 V | cap wcs, ff | cap bcs, ss |
+|---|---|---|---|---|---|---|
+| core_osc | tank amplitude (V peak) | 0.335 | 0.351 | 0.352 | 0.424 | 0.341 |
+| core_osc | settled after PD (ns) | 111.0 | 56.7 | 67.6 | 65.8 | 87.4 |
+| core_osc | ripple (%) | 3.26 | 3.84 | 3.54 | 2.28 | 4.20 |
+| buffer | swing at 10.0 / 11.2 GHz (% of VDD) | 52.6 / 45.9 (missed) | 71.9 / 65.5 | 62.5 / 56.3 | 67.7 / 61.6 | 62.4 / 55.2 |
+| buffer | stage 1 tail margin (mV) | 18.7 | 79.7 | 38.9 | 161.5 | 57.4 |
+| varactor | C-V midpoint (V), span (fF) | 0.513, 30.7 | 0.463, 29.0 | 0.418, 27.2 | 0.450, 31.2 | 0.559, 28.2 |
+| bank | unit step (fF), code 0 (fF) | 15.39, 36.5 | 12.09, 34.1 | 12.08, 34.2 | 15.61, 35.2 | 12.03, 34.5 |
+
+The buffer's swing at slow and 85 C above 10.4 GHz is the one miss; it stands in signoff/pending.
 
 ## Pins
 
