@@ -48,6 +48,8 @@ XROZ level ozero vss rppd w=0.5u l=20u b=0
 XCC ozero ox cap_cmim w=15u l=15u
 
 * tail reference current, steered between its minimum and maximum
+* MRA sets the maximum; MQ1 and MQ2 split it between the tail reference and ground by level against vmid,
+* and MMIN keeps a minimum on the reference whatever the loop does.
 XMRA st pbias asup vdd sg13_lv_pmos w=48u l=0.3u ng=8
 XMQ1 tailref level st vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XMQ2 vss vmid st vdd sg13_lv_pmos w=16u l=0.5u ng=4
