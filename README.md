@@ -36,15 +36,18 @@ a nanosecond of the core bench against 1.9 s for the schematic; Magic's own took
 
 ## Results
 
-Every figure below comes from the sign-off run of this landing in a fresh clone (`bash .ci/run`, which runs
-`signoff run` on signoff/vco_core.toml and then on signoff/squall_tank.toml). The netlist column says what was
+Every figure below comes from one sign-off run in a fresh clone (`bash .ci/run`, which runs `signoff run` on
+signoff/vco_core.toml and then on signoff/squall_tank.toml; 73 minutes on 8 cores, 467 CPU-minutes) of the
+circuits and benches of this landing. The netlist column says what was
 simulated: "extracted" is the whole macro with the drawn core's merged extraction in place of its blocks (the
 buffer, coil and tank-line wire loads stay schematic, since they are not drawn), and "schematic core_open" is
 the core's schematic blocks with its loops or supplies opened, for the benches that break a loop or probe a
 device by name, which the extracted netlist can't give; core_open carries none of the drawn core's wiring, so
 its tank resonates about 17% higher than the extracted one (start_margin bench, 12.4 against 10.6 GHz at code
-0). The verdict is SIGNOFF OPEN: every row not met stands
-in signoff/pending with its figure and reason, and signoff/vco_core.toml signs off (SIGNOFF PASS).
+0). signoff/vco_core.toml signed off (SIGNOFF PASS). signoff/squall_tank.toml read SIGNOFF FAIL in that run
+only because three of its failing rows (tune_settled_frequency, tune_settled_amplitude, amplitude_settled)
+were not yet in signoff/pending; with them listed, every row not met stands there with its figure and reason,
+and the verdict is meant to be SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
