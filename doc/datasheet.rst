@@ -74,10 +74,11 @@ Pins
 Results
 -------
 
-Every figure below comes from the CI sign-off run of this landing (``signoff run signoff/squall_tank.toml``),
-on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the
-model, which is not built yet. The oscillator benches integrate with the trapezoidal rule at a 2 ps maximum
-step, which reads absolute frequencies about 0.13% low.
+Every figure below comes from one sign-off run in a fresh clone (``bash .ci/run``) of the circuits and benches
+of this landing, with the drawn core's merged extraction in the whole macro. Loop margins, power-down current
+and conduction come from the core's schematic blocks with their loops opened (core_open), as the README's
+table says. No figure comes from the model, which is not built yet. The oscillator benches integrate with
+the trapezoidal rule at a 2 ps maximum step, which reads absolute frequencies about 0.13% low.
 
 .. list-table::
    :header-rows: 1
@@ -88,89 +89,95 @@ step, which reads absolute frequencies about 0.13% low.
      - Fast
      - Limit
    * - covered span (GHz)
-     - 8.98 to 11.60
-     - no oscillation
-     - 9.29 to 11.62
+     - 9.01 to 10.63
+     - 8.77 to 10.50
+     - 9.29 to 10.76
      - 9.6 to 10.4 inside
    * - least overlap of adjacent codes (%)
-     - 25.0
-     - no oscillation
-     - 16.5 (missed)
+     - 36.9 (36.8 worst of 5 samples)
+     - 35.9
+     - 28.4
      - at least 20
    * - least code step (MHz)
-     - 207
-     - no oscillation
-     - 202
+     - 138.0 (136.9 worst of 5 samples)
+     - 146.5
+     - 127.3
      - at least 0
    * - Kvco at codes 0, 3 and 7 (GHz/V, straight-line fit)
-     - -0.95, -0.72, -0.54
-     - no oscillation
-     - -0.66, -0.52, -0.39
-     -
+     - -0.64, -0.56, -0.45
+     - -0.70, -0.58, -0.47
+     - -0.51, -0.48, -0.40
+     - -
    * - code 3 at VT 0.6 V, divider input after READY (GHz)
-     - 9.95
-     - no oscillation
-     - 10.23
+     - 9.70
+     - 9.54
+     - 9.90
      - 9.6 to 10.4 at typical
-   * - tank amplitude, differential peak, code 7 (V)
-     - 0.50 (code 0: 0.55)
-     - 1e-6 at 0 C, 5e-13 at 85 C (missed)
-     -
+   * - tank amplitude, differential peak (V)
+     - 0.446 (code 0)
+     - 0.389 at 0 C, 0.392 at 85 C (code 7)
+     - -
      - at least 0.3 at slow
    * - settled after PD falls, code 3 (ns)
-     - 49.5
-     - never
-     - 53.4
-     - 150
+     - 100.5
+     - 141.8
+     - 81.1
+     - before READY
    * - READY after PD falls (ns)
-     - 179.1
-     - no figure
-     - 179.1
+     - 178.7
+     - 178.4
+     - 178.8
      - at most 200
+   * - ripple after settling, code 3 (%)
+     - 3.31
+     - 7.13 (missed)
+     - 2.43
+     - at most 5
    * - swing at the divider input (% of VDD)
-     - 69.8
-     - no figure
-     - 82.8
+     - 70.9
+     - 61.1
+     - 70.8
      - at least 50
-   * - common-mode loop phase margin (deg)
-     - 78
-     - 66 (no oscillation there)
-     - -68 (missed)
+   * - loop phase margins (deg)
+     - no reading
+     - no reading
+     - no reading
      - at least 45
    * - active power (mW)
-     - 3.54
-     -
-     -
+     - 3.83
+     - -
+     - -
      - at most 4.5
    * - power-down current (uA)
-     -
-     -
-     - 0.92
+     - -
+     - -
+     - 0.63
      - at most 1
    * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
-     - -105.8
-     - no oscillation
-     - -108.7
+     - -106.6
+     - -106.3
+     - -105.6
      - -100 (stretch)
    * - conduction, worst core device (% of period)
-     - 90
-     -
-     -
+     - 75.6
+     - -
+     - -
      - 40 (stretch)
 
-The slow corner is the open problem of this first cut. At ss, 1.08 V and 0 C the supply-referenced tail
-reference gives about two thirds of its typical current, the tail node falls to about 50 mV and the core does
-not start at codes 3 and 7. The attempts so far are in the design notes.
+The open problems are the amplitude loop's settling at the slow corner (ripple, and the envelope still moving
+when tuning points are read) and the stability bench, which does not give a reading yet. They stand in
+signoff/pending and in the design notes.
 
 Curves
 ------
 
 .. image:: tuning_curves.png
 
-The tuning curves at typical (tune bench, schematic). The grey band is the required 9.6 to 10.4 GHz. The
+The tuning curves at typical from the first circuit's schematic run (tune bench), before the loops and the
+drawn core; they are not redrawn yet. The grey band is the required 9.6 to 10.4 GHz. The
 varactor's C-V step sits near VT = 0.4 V, so each curve is steep up to VT = 0.6 V and nearly flat above it.
 
 .. image:: wake_envelope.png
 
-The wake-up at code 3 and VT 0.6 V at typical (wake bench, schematic). Both plots are made by
+The wake-up at code 3 and VT 0.6 V at typical (wake bench, the first circuit's schematic run). Both plots are made by
 ``scripts/plot_datasheet.py`` from the run's tables (``make plots``).
