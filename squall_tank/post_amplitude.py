@@ -1,7 +1,5 @@
 """Differential tank amplitude at the band ends, codes 0 and 7 at VT 1.0 and 0.2 V."""
 
-import numpy as np
-
 from squall_tank import bench, measure
 
 # VT points of benches/endpoints.sp: (VT, window start, window stop)
