@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter %vco_core.toml,$(CONFIGS)) $(filter-out %.limits.toml %vco_core.toml,$(CONFIGS))
 
-.PHONY: all views wake check test signoff plots clean crossings tune-held
+.PHONY: all views wake check test signoff plots clean crossings tune-held code-step
 
 all: views wake
 
@@ -54,6 +54,13 @@ build/crossings/%/result.txt: views
 	  $(if $(POST_$(word 1,$(subst /, ,$*))),[ $$status -ne 0 ] || { SIGNOFF_DIR=$(@D) python3 -m \
 	  $(POST_$(word 1,$(subst /, ,$*))) >> $(@D)/figures.txt 2>&1 || status=$$?; };) \
 	  { echo "== $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*)): exit $$status"; cat $(@D)/figures.txt; } > $@
+
+# Band switch from code 3 to 4 in settled oscillation, outside CI, at typical and slow (schematic blocks)
+code-step: views
+	@for corner in typical slow; do \
+	  python3 scripts/run_block.py benches/blocks/code_step.sp --corner $$corner --param vtune=0.2 --param tstop=185n \
+	    --out build/code_step/$$corner && SIGNOFF_DIR=build/code_step/$$corner python3 -m squall_tank.post_code_step || exit 1; \
+	done
 
 # Held tuning points against the tune bench, outside CI: interpolation between the tune bench's points, and
 # its short points against held ones, at typical (the tune run is the last sign-off run's, if there is one)

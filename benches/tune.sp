@@ -3,13 +3,14 @@ squall-tank tune: every code against VT
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
 
-* The macro wakes once with 30 ns of precharge. From 50 ns the code counts up every period. Each code first
+* The macro wakes once with 30 ns of precharge. From 90 ns, once the wake has settled at every corner, the
+* code counts up every period (from 50 ns, code 0 was read while its envelope still fell). Each code first
 * settles at VT 0.2 V, then VT climbs through its eight points, closest near the C-V step, and every point
 * is read in the last 2 ns before the next step. A VT step couples into the varactor gates, whose bias
 * relaxes with a 2.2 ns time constant and draws the pin through its 1 kohm, so each point holds 10 ns: at
 * 4.5 ns the pin was still 3.4 to 4.2 mV off when its window opened, and at 8 ns 1.2 to 1.4 mV after the
 * 0.15 V step to 1.0 V at fast.
-.param first=50n settle=12n point=10n
+.param first=90n settle=12n point=10n
 .param period={settle+8*point} edge=0.1n
 
 Vdd vdd 0 {vdd}

@@ -4,11 +4,14 @@
 * target divider
 * v1 - v0 = 0.123 V is the detected swing a side at regulation; with the coupling ratio of about 0.76 in
 * the drawn core (5 um plates against the follower gate and its wiring) that holds the tank near 0.45 V.
-XMHD dtop pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XRD1 dtop v1 vss rppd w=0.5u l=123u b=0
-XRD2 v1 v0 vss rppd w=0.5u l=49u b=0
-XRD3 v0 vmid vss rppd w=0.5u l=188u b=0
-XRD4 vmid vss vss rppd w=0.5u l=118u b=0
+* About 17 uA keeps v0 and v1 within a few nanoseconds of the tank's common-mode step at the end of
+* precharge, which reaches v0 through the detector's coupling plates. At a quarter of that the reference
+* crept back for some 60 ns and held the slow wake off its final amplitude.
+XMHD dtop pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XRD1 dtop v1 vss rppd w=0.5u l=30.75u b=0
+XRD2 v1 v0 vss rppd w=0.5u l=12.25u b=0
+XRD3 v0 vmid vss rppd w=0.5u l=47u b=0
+XRD4 vmid vss vss rppd w=0.5u l=29.5u b=0
 XCV1 v1 vss cap_cmim w=8u l=8u
 XCV0 v0 vss cap_cmim w=8u l=8u
 

@@ -194,30 +194,55 @@ Device probes lost in extraction
    core_open, the schematic blocks with every loop joined, and says so. The stability, start-margin and
    power-down benches open the core at its loops and supplies and run core_open for the same reason.
 
-Amplitude loop slow to settle at slow (open)
+Amplitude loop slow to settle at slow
    In the first CI run of the drawn core the wake at slow settled 142 ns after PD and its ripple read 7.1%
-   against 5%, and the band-end amplitude drifted 1.6 to 2.2% within its windows against 1%. A probed run of
-   the core bench at slow showed the error amplifier's first stage driving ox to 0.73 V while the tank builds
-   up, far past the 0.35 V at which its output stage holds the tail at the maximum; ox then slews back at
-   about 4.5 mV/ns with the 1.5 uA that the degenerated input pair can steer into the 340 fF Miller
-   capacitor, and the loop takes hold only about 95 ns after the start. These are the attempts at the ripple
-   row at slow, on the extracted core in the whole circuit (wake bench):
+   against 5%, and the band-end amplitude drifted 1.6 to 2.2% within its windows against 1%. These are the
+   attempts at the ripple row at slow:
 
-   1. The loop as landed: settled at 141.8 ns, ripple 7.13%, final amplitude 0.383 V (first CI run).
-   2. A switch holding ox at the first stage's mirror level during PRE, within 20 mV of ox in regulation:
-      settled at 143.2 ns, ripple 7.63%, so the wind-up before PRE falls is not what holds the wake back, and
-      the switch was taken out again.
+   1. The loop as landed: settled at 141.8 ns, ripple 7.13%, final amplitude 0.383 V (wake bench, extracted
+      core, first CI run).
+   2. A switch holding the error amplifier's output at its mirror level during PRE, since a probed run had
+      shown it winding up to 0.73 V: settled at 143.2 ns, ripple 7.63% (same bench), so the switch was taken
+      out again.
+   3. A probed run of core_osc at slow (schematic, code 3, VT 0.6 V) showed the loop tracking its own target
+      as that crept up: v1 of the target divider fell by some 50 mV at the end of precharge and took 60 ns to
+      come back. The tank's common mode drops by some 0.8 V there and reaches v0 through the detector's
+      coupling plates and bias resistors, and the divider, at 4 uA, recovered with a time constant of about
+      10 ns. At four times the current, through resistors a quarter as long, core_osc settled 79 ns after PD
+      instead of 103 ns.
 
-   The next step is a faster loop at slow, its input pair and Miller capacitor resized together with its
-   stability, which the stability bench does not read yet (see Loop gain reading unity).
+   What is left of the ripple at slow is the step that READY makes: when the drivers start, the envelope
+   rises by about 4.7% within a nanosecond (core_osc at slow, schematic) and the loop brings it back over
+   some 30 ns. A faster loop (Miller capacitor 10 x 10 um) settled core_osc in 75 ns but would cross over
+   near 35 MHz, where the amplitude loop's phase is already near -150 deg at code 7, so it was not taken.
 
-Loop gain reading unity (open)
+Loop gain reading unity
    In the first CI run of the drawn core the stability bench read the common-mode and tail loops at
-   |T| = 1.00 and a phase of 180 deg at their two lowest tones (12 and 36 MHz, 15 and 33 MHz) at every corner,
-   which gives margins of 0 to 1 deg, and found no unity crossing for the amplitude loop. The injected and the
-   reference runs differ by 1 to 3 mV rms at the break nodes, and the break's two sides move almost equally at
-   those tones, which points at the measurement rather than at the loops: the wakes settle and their ripple
-   stays at 2.4 to 3.4% at typical and fast. It is not found yet, so the three stability rows stay open.
+   |T| = 1.00 and a phase of 180 deg at their two lowest tones at every corner, and found no unity crossing for
+   the amplitude loop. Two faults of the measurement stood behind it. The tones were 3 MHz apart in a 100 ns
+   window, so the joint fit was nearly singular, and the small difference left between the injected and the
+   reference runs came out as phasors of 50 to 370 mV at the lowest tones, equal on both sides of each break.
+   With tones on the window's own grid (whole cycles), the voltage return ratio of the common-mode loop then
+   rose with frequency (2.6 at 30 MHz, 15.7 at 60 MHz), because the amplifier behind VBP is not stiff against
+   the gate resistors that it drives. The bench now injects a voltage in one run and a current in another at
+   every break, subtracts the run without injection from each, and combines the two return ratios. A cubic
+   fitted for the drift took up part of the one-cycle tone and moved its phase by some 60 deg, so only an
+   offset and a slope are fitted. The first reading at typical on a 100 ns window put the common-mode and
+   tail crossovers below their lowest tones, so the windows grew to 150 ns, with tones down to 6.7 MHz.
+
+Band switching stopped the oscillation
+   The tune bench's envelope fell to about 0.05 V for some 8 ns at every code change that toggles several
+   bits (3 to 4 most), and took 30 ns to settle again. Runs of code_step (core_osc with CODE stepped from 3 to
+   4 at 150 ns, schematic) showed two causes. Turning a tail leg on connected its gate, up to 650 fF, to
+   tailref, which dipped by 30 mV and cut the tail current by about half. A bank unit turning on stayed lossy
+   for some 2 ns while its plates fell from VDD through their 31 kohm bias resistors, and its gate driver's
+   PMOS (0.5/0.5 um) raised the gate slowly. The legs now keep their gates on tailref and switch their
+   drains, but that alone still stopped the oscillation for 4 ns at typical, and so did the bank repairs
+   without it. With both, one 1 um pull-down a unit and XM4 at 3/0.5 um, the envelope at slow dipped to
+   0.16 V for about 2 ns and came back within 6 ns, where the bank repairs alone had left it stopped for
+   6 ns. The first layout of the pull-downs (two a unit) put them in the generic rows, which added about
+   100 fF of wiring to every plate and moved the extracted core 1.8% down at slow; the one pull-down now sits
+   beside its switch in the tank strip.
 
 Power read before the loop settled
    The power bench read its window 32 to 46 ns after PRE, while the amplitude loop was still bringing the tank
@@ -241,6 +266,8 @@ VT points too short for the varactor's gate bias
    180 uW, which the active-power row has no room for.
 
 Bench traps in the drawn core
+   The tune bench began counting codes 50 ns after PD, while the wake was still bringing the envelope down
+   from its start, so code 0's first points read drifts of 1.3 to 2.9%; the count now starts at 90 ns.
    A planted fault that swapped two node names in the core also moved a coupling capacitor to the other tank
    line in the drawn core, whose strip places the capacitors by line, so the fault's build failed LVS before any
    row could catch it. The fault's build now makes only core_open, which the start-margin bench reads. The

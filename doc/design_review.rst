@@ -137,8 +137,10 @@ plan. The rest are repairs.
      - The common-mode loop read -68 deg at fast, because VBP drifts for 50 ns after the wake and a lock-in that
        removes only the mean puts that ramp into every tone. It also took the first unity crossing, not the
        worst.
-     - One run with tones and one without are subtracted before the lock-in, each loop has a tone below its
-       crossover, the worst crossing is taken, and no crossing is a failure.
+     - Every break is read in one run with a voltage in series and one with a current into it, a run without
+       tones is subtracted from both before the lock-in, and the two return ratios are combined into the loop
+       gain. The tones fit whole cycles into each window, each loop has a tone below its crossover, the worst
+       crossing is taken, and no crossing is a failure.
      - stability at every corner; tests of the lock-in and of the margin
    * - F4
      - medium
@@ -302,8 +304,9 @@ Review of the final plan
    * - Q2
      - high
      - Three stability benches and the rest of the table came to about 51 minutes on eight cores.
-     - One stability bench for all three loops, each on tones of its own, in one injected run and one
-       subtracted run, both codes after one wake.
+     - One stability bench for all three loops, each on tones of its own, both codes after one wake. It
+       runs three times (voltage injected, current injected, neither), because neither return ratio alone
+       is the loop gain at these breaks.
      - CPU time of every bench and the CI wall time in each closing note
    * - Q3
      - medium

@@ -194,12 +194,17 @@ class Blocks:
 
             # the switch's gate faces the drivers above, and plate_p takes the source bar below
             switch = part(left, "xms")
+            pull = self.transistor(part(left, "xmg"))
             nets = dict(switch.nets, d=switch.nets["s"], s=switch.nets["d"])
             macro = self.transistor(switch, nets=nets)
             centre = (cursor + end) // 2
             left = centre - macro.extent.width() // 2
             middle.add(macro, left=left)
-            middle.add(self.tie("ptap"), left=left + macro.extent.width() + 600)
+            tie = self.tie("ptap")
+            middle.add(tie, left=left + macro.extent.width() + 600)
+
+            # the plate pull-down beside its switch, so that plate_p gains no wiring
+            middle.add(pull, left=left + macro.extent.width() + tie.extent.width() + 1200)
             cursor = end + BANK_GAP
 
         # band placement capacitors, if the bank has them, each stacked across to the far line; then the

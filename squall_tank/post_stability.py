@@ -6,18 +6,20 @@ from squall_tank import bench, measure
 
 CODES = (0, 7)
 # lock-in windows of benches/stability.sp, one a code
-WINDOWS = {0: (100e-9, 200e-9), 7: (270e-9, 370e-9)}
-# Each loop has tones of its own, so all three are injected in one run. The voltage breaks drive rppd into
-# gates and the tail break drives a diode, so each is read by the one injection that suits it.
+WINDOWS = {0: (70e-9, 220e-9), 7: (290e-9, 440e-9)}
+GRID = 1.0 / 150e-9
+# Each loop has tones of its own, so all three are injected in one run. Every break is read twice, once
+# with a voltage in series and once with a current into it, and the two return ratios are combined.
 LOOPS = {
-    "cm": {"injection": "voltage", "columns": ("cm_amp", "cm_core"), "figure": "phase_margin_deg",
-           "tones": np.array([12e6, 36e6, 60e6, 90e6])},
-    "tail": {"injection": "voltage", "columns": ("tail_amp", "tail_core"), "figure": "tail_loop_margin_deg",
-             "tones": np.array([15e6, 33e6, 51e6, 78e6, 105e6])},
-    "amplitude": {"injection": "current", "columns": ("amplitude_amp", "amplitude_load"),
-                  "figure": "amplitude_loop_margin_deg", "tones": np.array([6e6, 24e6, 42e6, 66e6])},
+    "cm": {"columns": ("cm_amp_v", "cm_loop_v", "cm_amp_i", "cm_loop_i"), "figure": "phase_margin_deg",
+           "tones": GRID * np.array([2, 5, 9, 15, 27])},
+    "tail": {"columns": ("tail_amp_v", "tail_loop_v", "tail_amp_i", "tail_loop_i"),
+             "figure": "tail_loop_margin_deg", "tones": GRID * np.array([3, 6, 11, 18, 33])},
+    "amplitude": {"columns": ("amplitude_amp_v", "amplitude_loop_v", "amplitude_amp_i", "amplitude_loop_i"),
+                  "figure": "amplitude_loop_margin_deg", "tones": GRID * np.array([1, 4, 8, 14, 24])},
 }
 COLUMNS = ["time"] + [column for loop in LOOPS.values() for column in loop["columns"]]
+RUNS = ("voltage", "current", "reference")
 GRID_STEP = 1e-12
 
 
@@ -36,19 +38,26 @@ def resample(time, signal, start, stop):
 
 
 def phasors(time, signal, tones):
-    """Complex amplitude of each tone, by a least-squares fit of all tones together.
+    """Complex amplitude of each tone, by a least-squares fit of all tones together with a straight line.
 
-    The tones need not fit whole cycles into the window, but they must lie far enough apart to be told apart.
-    The run without injection has been subtracted, so no offset or drift is left to fit.
+    Each tone must fit a whole number of cycles into the window, so that the tones are orthogonal to each
+    other and nearly so to the line. The run without injection has been subtracted, but the two runs drift
+    apart slowly (the injection moves the loops' operating points a little), so an offset and a slope are
+    fitted with the tones. A cubic took up part of the one-cycle tone and moved its phase by some 60 deg.
     """
-    basis = []
-    for tone in tones:
-        basis += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
-    basis = np.column_stack(basis)
-    if np.linalg.cond(basis) > 1e5:
-        raise measure.MeasureError("the tones are too close together for the window")
+    span = time[-1] - time[0] + (time[1] - time[0])
+    cycles = tones * span
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-3) or np.any(np.round(cycles) < 1):
+        raise measure.MeasureError("a tone does not fit whole cycles into the lock-in window")
+    if np.unique(np.round(cycles)).size != tones.size:
+        raise measure.MeasureError("two tones fall in one bin of the lock-in window")
+    phase = 2 * np.pi * np.outer(time - time[0], tones)
+    reach = (time - time[0]) / span * 2.0 - 1.0
+    basis = np.column_stack([np.cos(phase), np.sin(phase)] + [reach ** k for k in range(2)])
     solution, *_ = np.linalg.lstsq(basis, signal, rcond=None)
-    return solution[0::2] - 1j * solution[1::2]
+    count = tones.size
+    start = np.exp(-2j * np.pi * tones * time[0])
+    return (solution[:count] - 1j * solution[count:2 * count]) * start
 
 
 def loop_gain(voltage_ratio, current_ratio):
@@ -75,34 +84,42 @@ def phase_margin(tones, gain):
     return worst
 
 
-def code_gains(injected, reference, window):
-    """Return ratio of each loop at its own tones, from the injected run less the run without injection."""
+def responses(injected, reference, column, window):
+    """Phasors of every tone in one column, from the injected run less the run without injection."""
+    grid, with_tones = resample(injected["time"], injected[column], *window)
+    _, without = resample(reference["time"], reference[column], *window)
+    return phasors(grid, with_tones - without, all_tones())
+
+
+def code_gains(runs, window):
+    """Loop gain of each loop at its own tones, from its voltage and current return ratios."""
     tones = all_tones()
     gains = {}
     for name, loop in LOOPS.items():
-        responses = []
-        for column in loop["columns"]:
-            grid, with_tones = resample(injected["time"], injected[column], *window)
-            _, without = resample(reference["time"], reference[column], *window)
-            values = phasors(grid, with_tones - without, tones)
-            responses.append(values[np.isin(tones, loop["tones"])])
-        gains[name] = -responses[0] / responses[1]
+        own = np.isin(tones, loop["tones"])
+        amp_v, loop_v, amp_i, loop_i = loop["columns"]
+        voltage_ratio = -(responses(runs["voltage"], runs["reference"], amp_v, window)[own]
+                          / responses(runs["voltage"], runs["reference"], loop_v, window)[own])
+        current_ratio = -(responses(runs["current"], runs["reference"], amp_i, window)[own]
+                          / responses(runs["current"], runs["reference"], loop_i, window)[own])
+        gains[name] = loop_gain(voltage_ratio, current_ratio)
     return gains
 
 
 def body():
     folder = bench.run_folder()
-    margins = {name: [] for name in LOOPS}
-    injected = measure.read_table(folder / "stability_injected.txt", COLUMNS)
-    reference = measure.read_table(folder / "stability_reference.txt", COLUMNS)
+    runs = {run: measure.read_table(folder / f"stability_{run}.txt", COLUMNS) for run in RUNS}
+    gains = {code: code_gains(runs, WINDOWS[code]) for code in CODES}
     for code in CODES:
-        for name, gain in code_gains(injected, reference, WINDOWS[code]).items():
-            tones = LOOPS[name]["tones"]
-            margin, crossover = phase_margin(tones, gain)
-            margins[name].append(margin)
-            for tone, value in zip(tones, gain):
+        for name, gain in gains[code].items():
+            for tone, value in zip(LOOPS[name]["tones"], gain):
                 print(f"# code {code} {name} {tone / 1e6:5.1f} MHz |T| {abs(value):8.3f} "
                       f"phase {np.degrees(np.angle(value)):7.1f}")
+    margins = {name: [] for name in LOOPS}
+    for code in CODES:
+        for name, gain in gains[code].items():
+            margin, crossover = phase_margin(LOOPS[name]["tones"], gain)
+            margins[name].append(margin)
             bench.report(f"{name}_margin_deg_code{code}", margin)
             bench.report(f"{name}_crossover_mhz_code{code}", crossover / 1e6)
     for name, loop in LOOPS.items():

@@ -5,7 +5,7 @@ import numpy as np
 from squall_tank import bench, measure
 
 # schedule of benches/tune.sp
-FIRST, SETTLE, STEP, MEASURE = 50e-9, 12e-9, 10e-9, 2e-9
+FIRST, SETTLE, STEP, MEASURE = 90e-9, 12e-9, 10e-9, 2e-9
 VT_POINTS = (0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0)
 PERIOD = SETTLE + len(VT_POINTS) * STEP
 CODES = range(8)

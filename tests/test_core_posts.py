@@ -49,19 +49,30 @@ def test_conduction_refuses_unequal_columns():
 
 def test_phasors_find_amplitude_and_phase_of_each_tone():
     tones = post_stability.all_tones()
-    time = np.arange(100e-9, 200e-9, 1e-12)
-    signal = 2e-3 * np.cos(2 * np.pi * 6e6 * time - 0.5) + 1e-3 * np.cos(2 * np.pi * 51e6 * time + 1.0)
+    low, mid, quiet = post_stability.GRID, 5 * post_stability.GRID, 3 * post_stability.GRID
+    time = np.arange(70e-9, 220e-9, 1e-12)
+    signal = 2e-3 * np.cos(2 * np.pi * low * time - 0.5) + 1e-3 * np.cos(2 * np.pi * mid * time + 1.0)
     values = post_stability.phasors(time, signal, tones)
-    assert abs(values[list(tones).index(6e6)]) == pytest.approx(2e-3, rel=1e-4)
-    assert np.angle(values[list(tones).index(6e6)]) == pytest.approx(-0.5, abs=1e-4)
-    assert abs(values[list(tones).index(51e6)]) == pytest.approx(1e-3, rel=1e-4)
-    assert abs(values[list(tones).index(12e6)]) < 1e-8
+    assert abs(values[list(tones).index(low)]) == pytest.approx(2e-3, rel=1e-4)
+    assert np.angle(values[list(tones).index(low)]) == pytest.approx(-0.5, abs=1e-4)
+    assert abs(values[list(tones).index(mid)]) == pytest.approx(1e-3, rel=1e-4)
+    assert abs(values[list(tones).index(quiet)]) < 1e-8
 
 
-def test_phasors_refuse_tones_too_close_for_the_window():
+def test_phasors_keep_an_offset_and_a_slope_out_of_the_lowest_tone():
+    tones = post_stability.all_tones()
+    low = post_stability.GRID
+    time = np.arange(70e-9, 220e-9, 1e-12)
+    drift = 1e-3 + 2e-3 * (time - 70e-9) / 150e-9
+    signal = drift + 1e-4 * np.sin(2 * np.pi * low * time)
+    values = post_stability.phasors(time, signal, tones)
+    assert abs(values[list(tones).index(low)]) == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_phasors_refuse_a_tone_off_the_window_grid():
     time = np.arange(0.0, 100e-9, 1e-12)
     with pytest.raises(MeasureError):
-        post_stability.phasors(time, np.sin(2 * np.pi * 6e6 * time), np.array([6e6, 6.1e6, 6.2e6]))
+        post_stability.phasors(time, np.sin(2 * np.pi * 12e6 * time), np.array([10e6, 12e6, 20e6]))
 
 
 def test_resample_refuses_a_short_table():
@@ -123,58 +134,82 @@ def test_phase_margin_is_wrapped_into_one_turn():
     assert margin == pytest.approx(60.0, abs=0.5)
 
 
-def loop_runs(lags, start=80e-9, stop=400e-9):
-    """Injected and reference tables of three loops, each an integrator through 20 MHz with its own lag.
+CROSSOVERS = {"cm": 100e6, "tail": 120e6, "amplitude": 30e6}
+# driver impedance against load impedance at each break, far from both ideal limits
+IMPEDANCE_RATIOS = {"cm": 8.0, "tail": 0.3, "amplitude": 20.0}
 
-    Both runs share a drift and a 20 GHz ripple on every column. Each loop's tones appear in every other
+
+def return_ratios(gain, ratio):
+    """Voltage and current return ratios of a break whose driver is ratio times its load's impedance."""
+    return gain * (1.0 + ratio) + ratio, gain * (1.0 + 1.0 / ratio) + 1.0 / ratio
+
+
+def loop_runs(lags, start=60e-9, stop=450e-9):
+    """Voltage-injected, current-injected and reference tables of three loops, each an integrator.
+
+    Every run shares a drift and a 20 GHz ripple on every column, and the injected runs drift a little
+    further, as the injection moves the loops' operating points. Each loop's tones appear in every other
     loop's columns too, as cross-coupling, which the joint fit must keep apart.
     """
     time = np.arange(start, stop, 2e-12)
     common = 5e-3 * np.exp(-time / 50e-9) + 1e-3 * np.sin(2 * np.pi * 20e9 * time)
-    reference = {"time": time}
-    injected = {"time": time}
+    runs = {run: {"time": time} for run in post_stability.RUNS}
     for name, loop in post_stability.LOOPS.items():
-        amp = np.zeros(time.size)
-        core = np.zeros(time.size)
-        gain = single_pole_integrator(loop["tones"], 20e6, lags[name])
-        for tone, value in zip(loop["tones"], gain):
-            # the injected quantity splits as core = x / (1 + T) and amp = -T x / (1 + T)
-            core_phasor = 1e-3 / (1.0 + value)
-            amp_phasor = -value * core_phasor
-            amp += np.real(amp_phasor * np.exp(2j * np.pi * tone * time))
-            core += np.real(core_phasor * np.exp(2j * np.pi * tone * time))
-        for other in post_stability.LOOPS.values():
-            if other is not loop:
-                for tone in other["tones"]:
-                    amp += 2e-4 * np.cos(2 * np.pi * tone * time + 0.3)
-        first, second = loop["columns"]
-        injected[first], injected[second] = common + amp, common + core
-        reference[first], reference[second] = common.copy(), common.copy()
-    return injected, reference
+        gain = single_pole_integrator(loop["tones"], CROSSOVERS[name], lags[name])
+        ratios = return_ratios(gain, IMPEDANCE_RATIOS[name])
+        for run, columns, ratio in zip(("voltage", "current"), (loop["columns"][:2], loop["columns"][2:]), ratios):
+            amp = np.zeros(time.size)
+            core = np.zeros(time.size)
+            for tone, value in zip(loop["tones"], ratio):
+                # the injected quantity splits as loop side = x / (1 + R) and amplifier side = -R x / (1 + R)
+                core_phasor = 1e-3 / (1.0 + value)
+                amp_phasor = -value * core_phasor
+                amp += np.real(amp_phasor * np.exp(2j * np.pi * tone * time))
+                core += np.real(core_phasor * np.exp(2j * np.pi * tone * time))
+            for other in post_stability.LOOPS.values():
+                if other is not loop:
+                    for tone in other["tones"]:
+                        amp += 2e-4 * np.cos(2 * np.pi * tone * time + 0.3)
+            apart = 3e-4 * np.exp(-time / 120e-9)
+            runs[run][columns[0]] = common + apart + amp
+            runs[run][columns[1]] = common + apart + core
+            other_run = "current" if run == "voltage" else "voltage"
+            for column in columns:
+                runs[other_run][column] = common + apart
+                runs["reference"][column] = common.copy()
+    return runs
+
+
+def test_return_ratios_combine_into_the_loop_gain():
+    gain = np.array([3.0 - 2.0j, 0.2 + 0.9j])
+    voltage_ratio, current_ratio = return_ratios(gain, 5.0)
+    assert post_stability.loop_gain(voltage_ratio, current_ratio) == pytest.approx(gain, rel=1e-9)
+    # either ratio alone is off by far more than the margin is worth
+    assert abs(np.angle(voltage_ratio[0]) - np.angle(gain[0])) > 0.1
 
 
 def test_code_gains_recover_each_loop_from_one_run():
     lags = {"cm": 30.0, "tail": 50.0, "amplitude": 10.0}
-    injected, reference = loop_runs(lags)
-    gains = post_stability.code_gains(injected, reference, post_stability.WINDOWS[0])
+    runs = loop_runs(lags)
+    gains = post_stability.code_gains(runs, post_stability.WINDOWS[0])
     for name, lag in lags.items():
         margin, crossover = post_stability.phase_margin(post_stability.LOOPS[name]["tones"], gains[name])
         assert margin == pytest.approx(90.0 - lag, abs=0.5)
-        assert crossover == pytest.approx(20e6, rel=0.03)
+        assert crossover == pytest.approx(CROSSOVERS[name], rel=0.03)
 
 
 def write_loop_runs(folder, lags_by_code):
-    """One injected and one reference table holding both codes' windows, each with its own lags."""
+    """The three tables, each holding both codes' windows, each code with its own lags."""
     from tables import write_table
     runs = {code: loop_runs(lags) for code, lags in lags_by_code.items()}
-    time = runs[0][0]["time"]
-    for index, kind in enumerate(("injected", "reference")):
+    time = runs[0]["reference"]["time"]
+    for kind in post_stability.RUNS:
         columns = [time]
         for name in post_stability.COLUMNS[1:]:
             column = np.zeros(time.size)
             for code, (start, stop) in post_stability.WINDOWS.items():
                 inside = (time >= start - 5e-9) & (time <= stop + 5e-9)
-                column[inside] = runs[code][index][name][inside]
+                column[inside] = runs[code][kind][name][inside]
             columns.append(column)
         write_table(folder / f"stability_{kind}.txt", post_stability.COLUMNS, columns)
 
@@ -205,11 +240,13 @@ def test_stability_deck_injects_the_tones_of_the_post_script():
     import re
     from pathlib import Path
     deck = (Path(__file__).resolve().parent.parent / "benches" / "stability.sp").read_text()
-    sources = {"cm": "Bcm", "tail": "Btail", "amplitude": "Bamplitude"}
-    for name, source in sources.items():
-        line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    deck = deck.replace("\n+", " ")
+    for name, loop in post_stability.LOOPS.items():
+        line = next(line for line in deck.splitlines() if line.startswith(f".func {name}tones()"))
         omegas = np.array([float(value) for value in re.findall(r"sin\(([0-9.e+]+)\*time\)", line)])
-        assert omegas / (2 * np.pi) == pytest.approx(post_stability.LOOPS[name]["tones"], rel=1e-6)
+        assert omegas / (2 * np.pi) == pytest.approx(loop["tones"], rel=1e-6)
+        for source in ("v", "i"):
+            assert re.search(rf"(?m)^B{name}_{source} .*\*{name}tones\(\)$", deck)
 
 
 # Start margin
