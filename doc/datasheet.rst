@@ -23,6 +23,14 @@ headroom, and a common-mode loop sets the PMOS gates (VBP) so that the tank's DC
 In power-down every loop output has a level of its own, and the amplitude loop parks at its maximum current so
 that the wake starts with the most gain.
 
+A code change moves the band within a few nanoseconds. The tail mirror's code legs keep their gates on the
+reference and switch their drains, so the reference never shares its charge with a leg's gate, and each bank
+unit clamps one plate to ground as its switch turns on, which shortens the lossy part of the turn. The hardest
+change, from code 3 to code 4, dips the envelope to 0.28 V at typical and 0.16 V at slow and brings it back
+within 10% of its level 2.8 and 5.3 ns after the edge (code_step block bench, schematic, ``make code-step``).
+The last few percent take longer: 20 to 30 ns after the edge the envelope at slow still sits 3.3% below its
+level before the change, while the amplitude loop follows the new code's tail current.
+
 Wake-up is sequenced. While PRE is high the precharge switches hold the four core gates at class-B start levels,
 where the pair has full small-signal gain; the loops run during PRE, and PRE only switches their outputs onto
 the gates. The sequencer synchronises PD to REF in two flip-flops, counts three cycles of precharge and releases

@@ -244,6 +244,15 @@ Band switching stopped the oscillation
    100 fF of wiring to every plate and moved the extracted core 1.8% down at slow; the one pull-down now sits
    beside its switch in the tank strip.
 
+Tune bench aborting at the last code change (open)
+   In the first fresh-clone run of this drawing, the tune bench stopped at 734 ns at slow and in four of its
+   five mismatch samples, with ngspice reporting a timestep too small at the supply's branch. That is the
+   change from code 6 to code 7, where the VT staircase also falls from 1.0 to 0.2 V. Every other bench met
+   its rows there, including the three loop margins (74.2, 86.6 and 57.5 deg worst) and the ripple rows
+   (2.95 and 3.74% at slow), and the tune runs that finished read drifts of 0.005% and 0.73% at typical.
+   Code edges of 0.5 ns instead of 0.1 ns made every tune run stop at the same point. The work stays off
+   the main line until the tune bench runs through.
+
 Power read before the loop settled
    The power bench read its window 32 to 46 ns after PRE, while the amplitude loop was still bringing the tank
    down from its overshoot after the start, and gave 4.502 mW at typical against 4.5 mW. It now reads 70 to 86

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from squall_tank import measure  # noqa: E402
 
 
-def tuning_curves(run, out):
+def tuning_curves(run, out, netlist):
     rows = list(csv.DictReader(open(run / "tune_curves.csv")))
     figure, axes = plt.subplots(figsize=(6, 4))
     for code in sorted({int(row["code"]) for row in rows}):
@@ -24,14 +24,14 @@ def tuning_curves(run, out):
     axes.axhspan(9.6, 10.4, color="0.9", zorder=0)
     axes.set_xlabel("VT (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning curves, {run.name}, schematic")
+    axes.set_title(f"Tuning curves, {run.name}, {netlist}")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
-def wake_envelope(run, out):
+def wake_envelope(run, out, netlist):
     table = measure.read_table(run / "wake_code3.txt", ["time", "tank", "pd", "ready"])
     time = table["time"]
     pd_fall = measure.crossings(time, table["pd"], 0.5 * table["pd"].max(), "fall")[0]
@@ -41,7 +41,7 @@ def wake_envelope(run, out):
     axes.plot(1e9 * (time - pd_fall), table["ready"] / table["pd"].max(), label="READY (share of VDD)")
     axes.set_xlim(0, 300)
     axes.set_xlabel("time after PD falls (ns)")
-    axes.set_title(f"Wake-up at code 3, VT 0.6 V, {run.name}, schematic")
+    axes.set_title(f"Wake-up at code 3, VT 0.6 V, {run.name}, {netlist}")
     axes.legend(fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -53,9 +53,10 @@ def main():
     parser.add_argument("spec", type=Path, help="the run's spec folder, e.g. build/signoff/squall_tank/spec")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--netlist", default="extracted core", help="what the run simulated, for the titles")
     arguments = parser.parse_args()
-    tuning_curves(arguments.spec / "tune" / arguments.corner, arguments.out / "tuning_curves.png")
-    wake_envelope(arguments.spec / "wake" / arguments.corner, arguments.out / "wake_envelope.png")
+    tuning_curves(arguments.spec / "tune" / arguments.corner, arguments.out / "tuning_curves.png", arguments.netlist)
+    wake_envelope(arguments.spec / "wake" / arguments.corner, arguments.out / "wake_envelope.png", arguments.netlist)
 
 
 if __name__ == "__main__":

@@ -25,14 +25,15 @@ class-B start levels, releases them into class C and asserts READY once amplitud
 ```
 
 The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core by a KLayout script on
-the kit's PCells (layout/vco_core.py; doc/layout.png): 208.3 x 216.6 um, 45,127 um2, DRC clean and LVS matched
+the kit's PCells (layout/vco_core.py; doc/layout.png): 208.3 x 219.0 um, 45,619 um2, DRC clean and LVS matched
 in `signoff run signoff/vco_core.toml`. The output buffer, the coil and the sequencer are not drawn. The
-schematic of vco_core holds 171 MOS, 39 rppd and 33 MIM capacitors. Magic's extraction gives every finger a
-device of its own (493 MOS); the project signs off on its own extraction (layout/merge_fingers.py), which merges
-parallel fingers back to 172 MOS (the bank's dummy unit adds a switch and two plates), keeps the 39 rppd and 35
-MIM capacitors, and of Magic's 2,640 parasitic capacitors keeps 655: couplings under 0.5 fF go to ground at
-both of their nets, and each net keeps its whole capacitance. That extraction simulates at about 2.1 s of CPU
-a nanosecond of the core bench against 1.9 s for the schematic; Magic's own took 4.2 s.
+schematic of vco_core holds 181 MOS, 39 rppd and 33 MIM capacitors. Magic's extraction gives every finger a
+device of its own (509 MOS); the project signs off on its own extraction (layout/merge_fingers.py), which merges
+parallel fingers back to 182 MOS (the bank's dummy unit adds a switch and a pull-down, which merge into one
+because all their terminals sit on ground, and two MIM capacitors), keeps the 39 rppd and 35 MIM capacitors, and of Magic's 2,655
+parasitic capacitors keeps 674: couplings under 0.5 fF go to ground at both of their nets, and each net keeps
+its whole capacitance. That extraction simulated at about 2.1 s of CPU a nanosecond of the core bench against
+1.9 s for the schematic, and Magic's own at 4.2 s (measured on the previous drawing of the core).
 
 ## Results
 
@@ -137,6 +138,7 @@ that everything that failed is on the pending list (signoff/pending), which CI p
 | `make gds merged` | draws build/gds/vco_core.gds and writes the merged extraction build/extracted/vco_core_merged.spice |
 | `make -k -j 2 crossings` | the block benches once at each corner crossing, outside CI (build/crossings/summary.txt) |
 | `make tune-held` | held tuning points against the tune bench's short ones, outside CI |
+| `make code-step` | the band switch from code 3 to code 4 in settled oscillation at typical and slow, outside CI (build/code_step/) |
 | `signoff sim signoff/squall_tank.toml BENCH --corner typical` | one bench at one corner, while designing |
 
 The tools come from the design machine's image: ngspice 45 with OSDI and d_cosim, Yosys with read_slang,
