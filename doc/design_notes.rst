@@ -250,8 +250,10 @@ Tune bench aborting at the last code change (open)
    change from code 6 to code 7, where the VT staircase also falls from 1.0 to 0.2 V. Every other bench met
    its rows there, including the three loop margins (74.2, 86.6 and 57.5 deg worst) and the ripple rows
    (2.95 and 3.74% at slow), and the tune runs that finished read drifts of 0.005% and 0.73% at typical.
-   Code edges of 0.5 ns instead of 0.1 ns made every tune run stop at the same point. The work stays off
-   the main line until the tune bench runs through.
+   Code edges of 0.5 ns instead of 0.1 ns made every tune run stop at the same point, and so did gear
+   integration and code edges moved 0.5 ns after the VT fall (slow, each a full run), so the stop comes
+   with the VT fall at the end of code 6 and not with the code edge. The work stays off the main line until
+   the tune bench runs through.
 
 Power read before the loop settled
    The power bench read its window 32 to 46 ns after PRE, while the amplitude loop was still bringing the tank
