@@ -21,20 +21,25 @@ Rpre pre_source pre 1k
 Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
 Rready ready_source ready 1k
 
-* code counter
-Vcode0 code0 0 pulse(0 {vdd} {first+period} {edge} {edge} {period-edge} {2*period})
-Vcode1 code1 0 pulse(0 {vdd} {first+2*period} {edge} {edge} {2*period-edge} {4*period})
-Vcode2 code2 0 pulse(0 {vdd} {first+4*period} {edge} {edge} {4*period-edge} {8*period})
+* Code counter. Its edges come 0.5 ns after the VT fall and its bits 10 ps apart: edges of different sources
+* that fall on the same instant land one rounding step apart, and the stop between them was 1e-24 s
+* ("timestep too small" at the end of code 6).
+.param skew=10p
+Vcode0 code0 0 pulse(0 {vdd} {first+period+0.5n} {edge} {edge} {period-edge} {2*period})
+Vcode1 code1 0 pulse(0 {vdd} {first+2*period+0.5n+skew} {edge} {edge} {2*period-edge} {4*period})
+Vcode2 code2 0 pulse(0 {vdd} {first+4*period+0.5n+2*skew} {edge} {edge} {4*period-edge} {8*period})
 
-* VT staircase 0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0 V, back to 0.2 V at each code change
-Vvt0 vt_0 0 0.2
-Vvt1 vt_1 vt_0 pulse(0 0.15 {first+settle+1*point} {edge} {edge} {period-settle-1*point-edge} {period})
-Vvt2 vt_2 vt_1 pulse(0 0.1 {first+settle+2*point} {edge} {edge} {period-settle-2*point-edge} {period})
-Vvt3 vt_3 vt_2 pulse(0 0.1 {first+settle+3*point} {edge} {edge} {period-settle-3*point-edge} {period})
-Vvt4 vt_4 vt_3 pulse(0 0.1 {first+settle+4*point} {edge} {edge} {period-settle-4*point-edge} {period})
-Vvt5 vt_5 vt_4 pulse(0 0.1 {first+settle+5*point} {edge} {edge} {period-settle-5*point-edge} {period})
-Vvt6 vt_6 vt_5 pulse(0 0.1 {first+settle+6*point} {edge} {edge} {period-settle-6*point-edge} {period})
-Vvt7 vt vt_6 pulse(0 0.15 {first+settle+7*point} {edge} {edge} {period-settle-7*point-edge} {period})
+* VT staircase 0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0 V, back to 0.2 V at each code change, one source
+* repeating every period from the end of its first edge time
+Vvt vt 0 pwl(0 0.2 {edge} 0.2
++ {settle+1*point} 0.2 {settle+1*point+edge} 0.35
++ {settle+2*point} 0.35 {settle+2*point+edge} 0.45
++ {settle+3*point} 0.45 {settle+3*point+edge} 0.55
++ {settle+4*point} 0.55 {settle+4*point+edge} 0.65
++ {settle+5*point} 0.65 {settle+5*point+edge} 0.75
++ {settle+6*point} 0.75 {settle+6*point+edge} 0.85
++ {settle+7*point} 0.85 {settle+7*point+edge} 1.0
++ {period} 1.0 {period+edge} 0.2) r={edge} td={first}
 
 * VT steps every few nanoseconds, so the loop filter's 10 pF would leave each point unsettled. The pin keeps
 * 1 kohm with 0.5 pF, and the post script fails any point whose pin voltage is off by more than 1 mV.

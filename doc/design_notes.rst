@@ -244,16 +244,19 @@ Band switching stopped the oscillation
    100 fF of wiring to every plate and moved the extracted core 1.8% down at slow; the one pull-down now sits
    beside its switch in the tank strip.
 
-Tune bench aborting at the last code change (open)
+Tune bench aborting at the last code change
    In the first fresh-clone run of this drawing, the tune bench stopped at 734 ns at slow and in four of its
    five mismatch samples, with ngspice reporting a timestep too small at the supply's branch. That is the
-   change from code 6 to code 7, where the VT staircase also falls from 1.0 to 0.2 V. Every other bench met
-   its rows there, including the three loop margins (74.2, 86.6 and 57.5 deg worst) and the ripple rows
-   (2.95 and 3.74% at slow), and the tune runs that finished read drifts of 0.005% and 0.73% at typical.
-   Code edges of 0.5 ns instead of 0.1 ns made every tune run stop at the same point, and so did gear
-   integration and code edges moved 0.5 ns after the VT fall (slow, each a full run), so the stop comes
-   with the VT fall at the end of code 6 and not with the code edge. The work stays off the main line until
-   the tune bench runs through.
+   change from code 6 to code 7, where the VT staircase also falls from 1.0 to 0.2 V. Code edges of 0.5 ns
+   instead of 0.1 ns made every tune run stop at the same point, and so did gear integration and code edges
+   moved 0.5 ns after the VT fall (slow, each a full run), so the stop came with the VT fall and not with the
+   code edge. The last step before the stop, 1.32e-24 s, is a tenth of one rounding step of a double at
+   734 ns (2^-73 s, 1.06e-22 s) cut by eight: the staircase was seven pulse sources stacked in series, whose
+   falls meet at the end of every code but are each computed from a delay, an edge and a width of their own,
+   and at 734 ns they landed one rounding step apart, so the simulator set a step of a tenth of that gap and
+   could not converge in it. The staircase is now one source that repeats every code period, and the code
+   bits change 0.5 ns after the VT fall and 10 ps apart, so no two sources put a breakpoint on the same
+   instant. The circuit was not changed.
 
 Power read before the loop settled
    The power bench read its window 32 to 46 ns after PRE, while the amplitude loop was still bringing the tank
