@@ -3,11 +3,12 @@ squall-tank band ends: codes 0 and 7 at VT 1.0 and 0.2 V, each read once the amp
 .include $ROOT/benches/loads/divider_input.spice
 .include $ROOT/benches/loads/macro_pins.spice
 
-* Each code wakes at VT 1.0 V with 30 ns of precharge and is read from 170 to 176 ns, 140 ns after PRE,
-* because at slow the wake settles about 100 ns after PRE. VT then steps to 0.2 V, and that point is read
-* from 236 to 242 ns, five of the amplitude loop's time constants (12 ns at the slow corner) after the step,
-* because a VT step moves the tank loss and the loop restores the amplitude slowly. Read from 90 ns, the
-* first point still drifted 1.6 to 2.2% at slow.
+* Each code wakes at VT 1.0 V with 30 ns of precharge and is read from 234 to 240 ns, 204 ns after PRE. VT
+* then steps to 0.2 V, and that point is read from 344 to 350 ns, 104 ns after the step. A VT step moves the
+* tank loss, and the amplitude loop restores the envelope with a time constant of about 22 ns at slow and
+* 85 C, so each read comes some five of those after its step. Read from 170 and 236 ns, 140 ns after PRE
+* and 60 ns after the step (five time constants of 12 ns), the envelope still fell by 1.2 to 1.7% within a
+* window at slow; read from 90 ns, by 1.6 to 2.2%.
 .param b0=0 b1=0 b2=0
 
 Vdd vdd 0 {vdd}
@@ -20,7 +21,7 @@ Vpre pre_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre pre_source pre 1k
 Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
 Rready ready_source ready 1k
-Vvt vt 0 pwl(0 1.0 176n 1.0 176.1n 0.2)
+Vvt vt 0 pwl(0 1.0 240n 1.0 240.1n 0.2)
 
 * As in the tune bench, the VT pin keeps 1 kohm with 0.5 pF.
 Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 macro_pins cvt=0.5p
@@ -28,7 +29,7 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 ma
 
 .options reltol=1e-4
 .save v(tankp) v(tankn) v(xmacro.vt)
-.tran 2p 242n 168n 2p
+.tran 2p 350n 232n 2p
 
 .control
 set wr_vecnames

@@ -216,6 +216,23 @@ Amplitude loop slow to settle at slow
    some 30 ns. A faster loop (Miller capacitor 10 x 10 um) settled core_osc in 75 ns but would cross over
    near 35 MHz, where the amplitude loop's phase is already near -150 deg at code 7, so it was not taken.
 
+Band-end amplitude read before the loop settled
+   The amplitude bench reads codes 0 and 7 at VT 1.0 V after a wake and at VT 0.2 V after a VT step, and its
+   drift row asks for the envelope to move by at most 1% within a window. These were the readings at slow,
+   0 and 85 C (extracted core):
+
+   1. Windows 60 ns after PRE and 60 ns after the step: 1.6 to 2.2% (first CI run of the drawn core).
+   2. Windows 140 ns after PRE and 60 ns after the step, taken as five of the loop's time constants of
+      12 ns: 1.005 and 1.71% (fresh-clone run of the landed drawing).
+   3. The same windows with the faster target divider: 1.19 and 1.74% (fresh-clone run of the band-switch
+      work).
+
+   The envelope of that third run shows why: at 85 C, code 0, it still fell by 2% in 4 ns at 170 ns, and
+   after the VT step it decayed with a time constant of about 22 ns, not 12 ns, so the windows opened after
+   under three time constants. The windows now open 204 ns after PRE and 104 ns after the step, and the
+   drift reads 0.136% at 0 C and 0.169% at 85 C, with code 7 holding 0.394 and 0.397 V (signoff sim of the
+   amplitude bench at slow, extracted core). The run grew from 242 to 350 ns.
+
 Loop gain reading unity
    In the first CI run of the drawn core the stability bench read the common-mode and tail loops at
    |T| = 1.00 and a phase of 180 deg at their two lowest tones at every corner, and found no unity crossing for

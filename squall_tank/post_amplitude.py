@@ -3,7 +3,7 @@
 from squall_tank import bench, measure
 
 # VT points of benches/endpoints.sp: (VT, window start, window stop)
-POINTS = ((1.0, 170e-9, 176e-9), (0.2, 236e-9, 242e-9))
+POINTS = ((1.0, 234e-9, 240e-9), (0.2, 344e-9, 350e-9))
 PIN_TOLERANCE = 1e-3
 
 

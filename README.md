@@ -86,13 +86,13 @@ of that run.
 
 | Bench | Figure | slow, 85 C | fast, 0 C, 1.08 V | fast, 85 C, 1.08 V | cap wcs, ff | cap bcs, ss |
 |---|---|---|---|---|---|---|
-| core_osc | tank amplitude (V peak) | 0.335 | 0.351 | 0.352 | 0.424 | 0.341 |
-| core_osc | settled after PD (ns) | 111.0 | 56.7 | 67.6 | 65.8 | 87.4 |
-| core_osc | ripple (%) | 3.26 | 3.84 | 3.54 | 2.28 | 4.20 |
+| core_osc | tank amplitude (V peak) | 0.338 | 0.355 | 0.356 | 0.428 | 0.344 |
+| core_osc | settled after PD (ns) | 89.0 | 49.6 | 59.0 | 55.5 | 70.9 |
+| core_osc | ripple (%) | 3.21 | 3.70 | 3.36 | 2.25 | 3.97 |
 | buffer | swing at 10.0 / 11.2 GHz (% of VDD) | 52.6 / 45.9 (missed) | 71.9 / 65.5 | 62.5 / 56.3 | 67.7 / 61.6 | 62.4 / 55.2 |
 | buffer | stage 1 tail margin (mV) | 18.7 | 79.7 | 38.9 | 161.5 | 57.4 |
 | varactor | C-V midpoint (V), span (fF) | 0.513, 30.7 | 0.463, 29.0 | 0.418, 27.2 | 0.450, 31.2 | 0.559, 28.2 |
-| bank | unit step (fF), code 0 (fF) | 15.39, 36.5 | 12.09, 34.1 | 12.08, 34.2 | 15.61, 35.2 | 12.03, 34.5 |
+| bank | unit step (fF), code 0 (fF) | 15.36, 37.8 | 12.06, 35.3 | 12.04, 35.3 | 15.60, 36.5 | 11.98, 35.7 |
 
 The buffer's swing at slow and 85 C above 10.4 GHz is the one miss; it stands in signoff/pending.
 
