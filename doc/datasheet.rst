@@ -97,95 +97,98 @@ the trapezoidal rule at a 2 ps maximum step, which reads absolute frequencies ab
      - Fast
      - Limit
    * - covered span (GHz)
-     - 9.01 to 10.63
-     - 8.77 to 10.50
-     - 9.29 to 10.76
+     - 9.00 to 10.57
+     - 8.76 to 10.43
+     - 9.28 to 10.75
      - 9.6 to 10.4 inside
    * - least overlap of adjacent codes (%)
-     - 36.9 (36.8 worst of 5 samples)
-     - 35.9
-     - 28.4
+     - 36.8 (36.7 worst of 5 samples)
+     - 35.5
+     - 28.3
      - at least 20
    * - least code step (MHz)
-     - 138.0 (136.9 worst of 5 samples)
-     - 146.5
-     - 127.3
+     - 120.9 (119.3 worst of 5 samples)
+     - 130.3
+     - 111.2
      - at least 0
    * - Kvco at codes 0, 3 and 7 (GHz/V, straight-line fit)
-     - -0.64, -0.56, -0.45
-     - -0.70, -0.58, -0.47
-     - -0.51, -0.48, -0.40
+     - -0.64, -0.53, -0.44
+     - -0.68, -0.56, -0.46
+     - -0.54, -0.46, -0.39
      - -
    * - code 3 at VT 0.6 V, divider input after READY (GHz)
-     - 9.70
-     - 9.54
-     - 9.90
+     - 9.65
+     - 9.49
+     - 9.86
      - 9.6 to 10.4 at typical
    * - tank amplitude, differential peak (V)
-     - 0.446 (code 0)
-     - 0.389 at 0 C, 0.392 at 85 C (code 7)
+     - 0.450 (code 0)
+     - 0.394 at 0 C, 0.397 at 85 C (code 7)
      - -
      - at least 0.3 at slow
    * - settled after PD falls, code 3 (ns)
-     - 100.5
-     - 141.8
-     - 81.1
+     - 70.4
+     - 101.2
+     - 60.9
      - before READY
    * - READY after PD falls (ns)
      - 178.7
-     - 178.4
+     - 178.3
      - 178.8
      - at most 200
    * - ripple after settling, code 3 (%)
-     - 3.31
-     - 7.13 (missed)
-     - 2.43
+     - 2.93
+     - 2.95
+     - 2.20
      - at most 5
    * - swing at the divider input (% of VDD)
-     - 70.9
-     - 61.1
-     - 70.8
+     - 71.6
+     - 61.8
+     - 71.5
      - at least 50
-   * - loop phase margins (deg)
-     - no reading
-     - no reading
-     - no reading
+   * - loop phase margins, common mode, tail, amplitude (deg)
+     - 74.3, 89.9, 64.1
+     - 74.2, 87.7, 62.7
+     - 74.4, 86.6, 57.5
      - at least 45
    * - active power (mW)
-     - 3.83
+     - 3.87
      - -
      - -
      - at most 4.5
    * - power-down current (uA)
      - -
      - -
-     - 0.63
+     - 0.66
      - at most 1
    * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
+     - -107.4
+     - -106.2
      - -106.6
-     - -106.3
-     - -105.6
      - -100 (stretch)
    * - conduction, worst core device (% of period)
-     - 75.6
+     - 72.8
      - -
      - -
      - 40 (stretch)
 
-The open problems are the amplitude loop's settling at the slow corner (ripple, and the envelope still moving
-when tuning points are read) and the stability bench, which does not give a reading yet. They stand in
-signoff/pending and in the design notes.
+The one row still open is the amplitude drift within a tuning point at slow: the first point after the band
+switch from code 3 to code 4 moves by 1.51% within its window, 20 ns after the switch, against 1%, while its
+frequency holds within 0.0005%. It stands in signoff/pending and in the design notes.
 
 Curves
 ------
 
 .. image:: tuning_curves.png
 
-The tuning curves at typical from the first circuit's schematic run (tune bench), before the loops and the
-drawn core; they are not redrawn yet. The grey band is the required 9.6 to 10.4 GHz. The
-varactor's C-V step sits near VT = 0.4 V, so each curve is steep up to VT = 0.6 V and nearly flat above it.
+The tuning curves at typical from the fresh-clone sign-off run above (tune bench, extracted core in the whole
+macro). The grey band is the required 9.6 to 10.4 GHz; codes 0 to 7 step down by 120.9 MHz or more at equal VT.
+The varactor's C-V step sits between VT = 0.45 and 0.65 V, so each curve is steepest there and nearly flat
+above 0.75 V.
 
 .. image:: wake_envelope.png
 
-The wake-up at code 3 and VT 0.6 V at typical (wake bench, the first circuit's schematic run). Both plots are made by
+The wake-up at code 3 and VT 0.6 V at typical (wake bench, the same run, extracted core). Precharge ends 30 ns
+after PD falls, the envelope overshoots to 0.8 V while the amplitude loop holds its maximum current, and it
+settles within 10% of its final 0.450 V by 70 ns; READY rises at 178.7 ns. Both plots are made by
 ``scripts/plot_datasheet.py`` from the run's tables (``make plots``).

@@ -273,7 +273,8 @@ Tune bench aborting at the last code change
    and at 734 ns they landed one rounding step apart, so the simulator set a step of a tenth of that gap and
    could not converge in it. The staircase is now one source that repeats every code period, and the code
    bits change 0.5 ns after the VT fall and 10 ps apart, so no two sources put a breakpoint on the same
-   instant. The circuit was not changed.
+   instant. The circuit was not changed. In the fresh-clone sign-off run that followed, every tune run went
+   through: slow, fast, typical and its five samples.
 
 Power read before the loop settled
    The power bench read its window 32 to 46 ns after PRE, while the amplitude loop was still bringing the tank

@@ -38,43 +38,52 @@ its whole capacitance. That extraction simulated at about 2.1 s of CPU a nanosec
 ## Results
 
 Every figure below comes from one sign-off run in a fresh clone (`bash .ci/run`, which runs `signoff run` on
-signoff/vco_core.toml and then on signoff/squall_tank.toml; 73 minutes on 8 cores, 467 CPU-minutes) of the
+signoff/vco_core.toml and then on signoff/squall_tank.toml; 82 minutes on 8 cores, 584 CPU-minutes) of the
 circuits and benches of this landing. The netlist column says what was
 simulated: "extracted" is the whole macro with the drawn core's merged extraction in place of its blocks (the
 buffer, coil and tank-line wire loads stay schematic, since they are not drawn), and "schematic core_open" is
 the core's schematic blocks with its loops or supplies opened, for the benches that break a loop or probe a
 device by name, which the extracted netlist can't give; core_open carries none of the drawn core's wiring, so
 its tank resonates about 17% higher than the extracted one (start_margin bench, 12.4 against 10.6 GHz at code
-0). signoff/vco_core.toml signed off (SIGNOFF PASS). signoff/squall_tank.toml read SIGNOFF FAIL in that run
-only because three of its failing rows (tune_settled_frequency, tune_settled_amplitude, amplitude_settled)
-were not yet in signoff/pending; with them listed, every row not met stands there with its figure and reason,
-and the verdict is meant to be SIGNOFF OPEN.
+0). signoff/vco_core.toml signed off (SIGNOFF PASS). signoff/squall_tank.toml read SIGNOFF OPEN: every row it
+failed stands in signoff/pending, which are the amplitude drift of one tuning point at slow and the rows of
+the model, the sequencer bench, the reset test and the flow, which are not built yet.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core frequency, code 3, VT 0.6 V (GHz), core bench | 9.6 to 10.4 | 9.81 | 9.67 | 10.01 | extracted core alone | met |
-| covered span (GHz), tune | 9.6 to 10.4 inside | 9.01 to 10.63 | 8.77 to 10.50 | 9.29 to 10.76 | extracted | met |
-| overlap of adjacent codes (%) | at least 20 | 36.9 | 35.9 | 28.4 | extracted | met |
-| overlap under mismatch, 5 samples (%) | at least 20 | 36.8 worst | | | extracted | met |
-| code step, and under mismatch (MHz) | at least 0 | 138.0, 136.9 worst | 146.5 | 127.3 | extracted | met |
-| drift within a tuning point: frequency, amplitude (%) | 0.05, 1 | 0.026, 2.92 | 0.015, 1.71 | 0.080, 3.65 | extracted | open |
-| amplitude (V peak): code 7 at slow, 0 and 85 C; code 0 at typical | at least 0.3 | 0.446 (code 0) | 0.389, 0.392 | | extracted | met |
-| amplitude drift at the band ends (%) | at most 1 at slow | | 1.005, 1.71 | | extracted | open |
-| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 3.32, 0.031, 3.31 | 7.33, 0.022, 7.13 | 2.40, 0.041, 2.43 | extracted | ripple open at slow |
-| wake settled, READY after PD falls (ns) | READY at most 200, after settling | 100.5, 178.7 | 141.8, 178.4 | 81.1, 178.8 | extracted | met |
-| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.70 | | | extracted | met |
-| swing at the divider input (% of VDD) | at least 50 | 70.9 | 61.1 | 70.8 | extracted | met |
-| OUTP, OUTN before READY (mV) | at most 50 | 34.9 | 36.2 | 29.4 | extracted | met |
-| active power (mW) | at most 4.5 at typical | 3.83 | | | extracted | met |
-| power-down current (uA) | at most 1 at fast | | | 0.626 | schematic core_open | met |
-| start margin at code 7 | at least 1.5 | 2.39 | 1.71 (0 C), 1.63 (85 C) | 3.01 | schematic core_open | met |
-| saturation margin (V) | at least 0 at typical | 0.076 | | | schematic core_open | met |
-| loop margins: common mode, tail, amplitude (deg) | at least 45 | no reading | no reading | no reading | schematic core_open | open |
-| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -106.6 | -106.3 | -105.6 | extracted, resonator schematic | stretch |
-| conduction share of the period (%) | 40, stretch | 75.6 | | | schematic core_open | stretch |
+| core frequency, code 3, VT 0.6 V (GHz), core bench | 9.6 to 10.4 | 9.77 | 9.62 | 9.97 | extracted core alone | met |
+| covered span (GHz), tune | 9.6 to 10.4 inside | 9.00 to 10.57 | 8.76 to 10.43 | 9.28 to 10.75 | extracted | met |
+| overlap of adjacent codes (%) | at least 20 | 36.8 | 35.5 | 28.3 | extracted | met |
+| overlap under mismatch, 5 samples (%) | at least 20 | 36.7 worst | | | extracted | met |
+| code step, and under mismatch (MHz) | at least 0 | 120.9, 119.3 worst | 130.3 | 111.2 | extracted | met |
+| drift within a tuning point: frequency, amplitude (%) | 0.05, 1 | 0.005, 0.82 | 0.008, 1.51 | 0.003, 0.29 | extracted | amplitude open at slow |
+| amplitude (V peak): code 7 at slow, 0 and 85 C; code 0 at typical | at least 0.3 | 0.450 (code 0) | 0.394, 0.397 | | extracted | met |
+| amplitude drift at the band ends (%) | at most 1 at slow | | 0.136, 0.169 | | extracted | met |
+| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 2.79, 0.033, 2.93 | 2.73, 0.012, 2.95 | 2.14, 0.041, 2.20 | extracted | met |
+| wake settled, READY after PD falls (ns) | READY at most 200, after settling | 70.4, 178.7 | 101.2, 178.3 | 60.9, 178.8 | extracted | met |
+| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.65 | | | extracted | met |
+| swing at the divider input (% of VDD) | at least 50 | 71.6 | 61.8 | 71.5 | extracted | met |
+| OUTP, OUTN before READY (mV) | at most 50 | 37.6 | 39.0 | 31.5 | extracted | met |
+| active power (mW) | at most 4.5 at typical | 3.87 | | | extracted | met |
+| power-down current (uA) | at most 1 at fast | | | 0.658 | schematic core_open | met |
+| start margin at code 7 | at least 1.5 | 2.38 | 1.71 (0 C), 1.62 (85 C) | 3.00 | schematic core_open | met |
+| saturation margin (V) | at least 0 at typical | 0.051 | | | schematic core_open | met |
+| loop margins, worst of codes 0 and 7: common mode, tail, amplitude (deg) | at least 45 | 74.3, 89.9, 64.1 | 74.2, 87.7, 62.7 | 74.4, 86.6, 57.5 | schematic core_open | met |
+| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -107.4 | -106.2 | -106.6 | extracted, resonator schematic | stretch met |
+| conduction share of the period (%) | 40, stretch | 72.8 | | | schematic core_open | stretch missed |
 | model against transistors, logic bench, flow | | | | | | not built yet |
 
-The band-end wake (wake_ends) holds the same rows at codes 0 and 7; its ripple reads 5.30% at slow against 5%.
+The loops cross over at 27 to 32 MHz (common mode), 28 to 45 MHz (tail) and 10 to 20 MHz (amplitude) over
+the three corners. The band-end wake (wake_ends) holds the same rows at codes 0 and 7, with ripple 3.74, 3.70
+and 2.76% and READY 73.7 ns or more after settling. The tuning point that misses its amplitude drift is the
+first one after the band switch from code 3 to code 4 at slow, read 20 ns after the switch; its frequency holds
+within 0.0005%. Each bench's time in that run: tune 26 to 28 minutes (8 runs), stability
+42 to 47 (3), wake_ends 24 (3), amplitude 22 to 25 (3), wake 13 to 14 (3), power 8, conduction 8, noise 3 (3),
+core 5 (3, in signoff/vco_core.toml), pd and start_margin under 1 (each run's time from its start to its end, one
+thread on a core of its own, so about its CPU time). That is well over the plan's budget of 205 CPU-minutes (tune 6
+and stability 12 minutes a run there), since the loops and the extracted core made each oscillator bench three to four
+times as long as the first circuit's schematic runs (tune 7.9 minutes there).
+
 The datasheet (doc/datasheet.rst) explains the design. The review of the plan is in doc/design_review.rst and
 every design failure met on the way is in doc/design_notes.rst.
 
