@@ -22,8 +22,8 @@ Vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd})
 Rready ready_source ready 1k
 
 * Code counter. Its edges come 0.5 ns after the VT fall and its bits 10 ps apart: edges of different sources
-* that fall on the same instant land one rounding step apart, and the stop between them was 1e-24 s
-* ("timestep too small" at the end of code 6).
+* meant for the same instant can land one rounding step apart, and the time step that the simulator then took
+* between them, 1.3e-24 s, ended a run with "timestep too small" at the end of code 6.
 .param skew=10p
 Vcode0 code0 0 pulse(0 {vdd} {first+period+0.5n} {edge} {edge} {period-edge} {2*period})
 Vcode1 code1 0 pulse(0 {vdd} {first+2*period+0.5n+skew} {edge} {edge} {2*period-edge} {4*period})
