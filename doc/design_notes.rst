@@ -233,6 +233,24 @@ Band-end amplitude read before the loop settled
    drift reads 0.136% at 0 C and 0.169% at 85 C, with code 7 holding 0.394 and 0.397 V (signoff sim of the
    amplitude bench at slow, extracted core). The run grew from 242 to 350 ns.
 
+Amplitude drift within a tuning point at slow (open)
+   The project's row asks each tuning point's envelope to move by at most 1% within its 2 ns window, so that
+   the coverage rows read a settled oscillator. Readings (typical / slow / fast, extracted core):
+
+   1. First CI run of the drawn core: 2.92 / 1.71 / 3.65%, each point read 8 to 10 ns after its VT step while
+      the amplitude loop still restored the envelope.
+   2. Fresh-clone run of the band-switch work (code legs switched at their drains, plate pull-downs, codes
+      counted from 90 ns): 0.73% at typical and 0.33% at fast; slow gave no value, the run having stopped at
+      the last code change.
+   3. Fresh-clone run with the tune bench's breakpoints mended: 0.82 / 1.51 / 0.29%. At slow every point but
+      one stays within 0.65%; the one is code 4 at VT 0.2 V, the first point after the switch from code 3,
+      read 20 ns after it, and its frequency holds within 0.0005%.
+
+   The amplitude loop's time constant at slow is about 22 ns (band-end amplitude bench), so that point needs
+   some 45 ns after the switch rather than 20. Settling every code for 35 ns instead of 12 would lengthen each
+   tune run by about a fifth, in a bench already over its CPU budget, and a faster loop runs into the phase of
+   the amplitude loop at code 7 (Amplitude loop slow to settle at slow). The row stays open with this figure.
+
 Loop gain reading unity
    In the first CI run of the drawn core the stability bench read the common-mode and tail loops at
    |T| = 1.00 and a phase of 180 deg at their two lowest tones at every corner, and found no unity crossing for

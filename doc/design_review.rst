@@ -306,13 +306,16 @@ Review of the final plan
      - Three stability benches and the rest of the table came to about 51 minutes on eight cores.
      - One stability bench for all three loops, each on tones of its own, both codes after one wake. It
        runs three times (voltage injected, current injected, neither), because neither return ratio alone
-       is the loop gain at these breaks.
+       is the loop gain at these breaks. Not met yet: the fresh-clone sign-off run of the extracted core took
+       82 minutes on eight cores and 584 CPU-minutes, with single runs of 24 to 47 minutes (stability 42 to
+       47, tune 26 to 28), against about 205 CPU-minutes and 20 minutes a run.
      - CPU time of every bench and the CI wall time in each closing note
    * - Q3
      - medium
      - After a VT step the amplitude loop restores the envelope with a 13 ns time constant, so a window 4 to
        8 ns after the step drifts 1.3%.
-     - The amplitude bench reads each point five loop time constants after its step, and its drift is a row.
+     - The amplitude bench reads each point five loop time constants after its step, as measured at its
+       slowest corner (about 22 ns at slow and 85 C, so 104 ns), and its drift is a row.
      - amplitude_settled; tune_settled_amplitude
    * - Q4
      - medium
