@@ -307,7 +307,7 @@ Review of the final plan
      - One stability bench for all three loops, each on tones of its own, both codes after one wake. It
        runs three times (voltage injected, current injected, neither), because neither return ratio alone
        is the loop gain at these breaks. Not met yet: the fresh-clone sign-off run of the extracted core took
-       82 minutes on eight cores and 584 CPU-minutes, with single runs of 24 to 47 minutes (stability 42 to
+       82 minutes on eight cores and 584 CPU-minutes, with single runs of 22 to 47 minutes (stability 42 to
        47, tune 26 to 28), against about 205 CPU-minutes and 20 minutes a run.
      - CPU time of every bench and the CI wall time in each closing note
    * - Q3
