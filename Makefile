@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter %vco_core.toml,$(CONFIGS)) $(filter-out %.limits.toml %vco_core.toml,$(CONFIGS))
 
-.PHONY: all views wake check test signoff plots clean crossings tune-held code-step
+.PHONY: all views wake check test signoff plots clean crossings tune-held code-step model-curves
 
 all: views wake
 
@@ -75,3 +75,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# Tuning curves and Kvco of every code from the model at each corner, with the parameters of the last
+# sign-off run's model bench, outside CI (build/model_curves/)
+MODEL_RUNS := build/signoff/squall_tank/spec/model
+model-curves:
+	$(PYTHON) scripts/model_curves.py $(MODEL_RUNS)/typical $(MODEL_RUNS)/slow $(MODEL_RUNS)/fast

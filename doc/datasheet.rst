@@ -79,14 +79,47 @@ Pins
      - CMOS
      - high once amplitude and frequency have settled, low in power-down
 
+VDD must ramp with PD high. The sequencer's registers are reset by PD, and every node's power-down level
+comes from a switch driven by PD, so a supply that ramps with PD low wakes the core without precharge and
+leaves READY undefined until the first REF edges.
+
+Wake-up timing
+--------------
+
+The sequencer counts REF rising edges from the fall of PD. Times are for REF at 100 MHz, and each registered
+output reaches its pin about 0.11 ns after its edge (sequencer bench, kit buffers at the pins).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - REF edge after PD falls
+     - Time after PD falls
+   * - PD synchronised
+     - 2nd
+     - 10 to 20 ns
+   * - PRE falls, loops released into class C
+     - 5th
+     - 40 to 50 ns
+   * - amplitude within 10% and frequency within 0.2% (code 3, VT 0.6 V)
+     - -
+     - 61 to 101 ns over the corners
+   * - READY rises, OUTP and OUTN start
+     - 18th
+     - 170 to 180 ns
+
+A PD pulse of any width from any state returns the macro to power-down, and the next fall of PD starts the
+count again from the first edge. A PD fall on a REF edge may be taken by that edge or the next one.
+
 Results
 -------
 
 Every figure below comes from one sign-off run in a fresh clone (``bash .ci/run``) of the circuits and benches
 of this landing, with the drawn core's merged extraction in the whole macro. Loop margins, power-down current
 and conduction come from the core's schematic blocks with their loops opened (core_open), as the README's
-table says. No figure comes from the model, which is not built yet. The oscillator benches integrate with
-the trapezoidal rule at a 2 ps maximum step, which reads absolute frequencies about 0.13% low.
+table says. Figures marked "model" come from the Verilog-A model with its parameters fitted by the model
+bench at the same corner. The oscillator benches integrate with the trapezoidal rule at a 2 ps maximum step,
+which reads absolute frequencies about 0.13% low.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +205,11 @@ the trapezoidal rule at a 2 ps maximum step, which reads absolute frequencies ab
      - -
      - 40 (stretch)
 
-The one row still open is the amplitude drift within a tuning point at slow: the first point after the band
-switch from code 3 to code 4 moves by 1.51% within its window, 20 ns after the switch, against 1%, while its
-frequency holds within 0.0005%. It stands in signoff/pending and in the design notes.
+The model agrees with the transistors at code 3 and VT 0.6 V within 0.24, 0.22 and 0.19% (typical, slow, fast;
+model bench, extracted core). The sequencer bench around the model passed all 267 checks, the reset test
+in Icarus found no unknown output on the RTL or on the gates, and the sequencer routed by the stock OpenROAD
+flow on ihp-sg13g2 has no violation and slacks of 6.86 ns (setup) and 0.126 ns (hold), worst of the kit's
+slow and fast cell corners with a 5% derate.
 
 Curves
 ------
@@ -186,9 +221,41 @@ macro). The grey band is the required 9.6 to 10.4 GHz; codes 0 to 7 step down by
 The varactor's C-V step sits between VT = 0.45 and 0.65 V, so each curve is steepest there and nearly flat
 above 0.75 V.
 
+.. image:: model_curves.png
+
+The model's tuning curves at each corner (lines) against the tune bench's transistor points of the same
+corner (dots). The model's capacitances come from block runs of the bank, the varactor and the buffer, and
+its fixed capacitance from one point of the whole circuit at code 2 and VT 0.4 V. It is compared with the
+transistors only at code 3 and VT 0.6 V, where it holds within a quarter of a percent. At code 0 it reads up
+to about 0.8% below the transistor points above VT 0.6 V. The curves in 10 mV steps and the Kvco tables of
+every code come from ``make model-curves`` (build/model_curves/).
+
+.. list-table:: Kvco from the model (GHz/V): at VT 0.6 V, and the steepest (at VT 0.49 V at typical, 0.54 V at slow, 0.41 V at fast)
+   :header-rows: 1
+
+   * - Code
+     - Typical
+     - Slow
+     - Fast
+   * - 0
+     - -1.05, -1.70
+     - -1.51, -1.84
+     - -0.58, -1.45
+   * - 3
+     - -0.89, -1.44
+     - -1.26, -1.54
+     - -0.50, -1.25
+   * - 7
+     - -0.74, -1.18
+     - -1.03, -1.24
+     - -0.42, -1.04
+
+The steepest Kvco at codes 0 to 2 at typical and codes 0 to 3 at slow lies beyond the plan's -1.5 GHz/V,
+which the PLL's loop gain must allow for.
+
 .. image:: wake_envelope.png
 
 The wake-up at code 3 and VT 0.6 V at typical (wake bench, the same run, extracted core). Precharge ends 30 ns
 after PD falls, the envelope overshoots to 0.8 V while the amplitude loop holds its maximum current, and it
 settles within 10% of its final 0.450 V by 70 ns; READY rises at 178.7 ns. Both plots are made by
-``scripts/plot_datasheet.py`` from the run's tables (``make plots``).
+``scripts/plot_datasheet.py`` from the run's tables (``make plots``), and so is the model plot.

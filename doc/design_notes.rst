@@ -233,7 +233,7 @@ Band-end amplitude read before the loop settled
    drift reads 0.136% at 0 C and 0.169% at 85 C, with code 7 holding 0.394 and 0.397 V (signoff sim of the
    amplitude bench at slow, extracted core). The run grew from 242 to 350 ns.
 
-Amplitude drift within a tuning point at slow (open)
+Amplitude drift within a tuning point at slow
    The project's row asks each tuning point's envelope to move by at most 1% within its 2 ns window, so that
    the coverage rows read a settled oscillator. Readings (typical / slow / fast, extracted core):
 
@@ -245,11 +245,15 @@ Amplitude drift within a tuning point at slow (open)
    3. Fresh-clone run with the tune bench's breakpoints mended: 0.82 / 1.51 / 0.29%. At slow every point but
       one stays within 0.65%; the one is code 4 at VT 0.2 V, the first point after the switch from code 3,
       read 20 ns after it, and its frequency holds within 0.0005%.
+   4. VT swept up at even codes and down at odd ones, so that a code changes with VT held and not together
+      with a 0.8 V fall: 1.30% at slow, still at the first point of code 4 (signoff sim of the tune bench at
+      slow). So most of the drift comes from the band switch that turns every bank bit.
+   5. The same sweep with each code's first point read 32 ns after its switch instead of 20: 0.64% at slow,
+      the worst point now inside code 0's sweep (signoff sim at slow). The longer settle adds 96 ns to
+      each tune run (826 to 922 ns), about a ninth of its time.
 
-   The amplitude loop's time constant at slow is about 22 ns (band-end amplitude bench), so that point needs
-   some 45 ns after the switch rather than 20. Settling every code for 35 ns instead of 12 would lengthen each
-   tune run by about a fifth, in a bench already over its CPU budget, and a faster loop runs into the phase of
-   the amplitude loop at code 7 (Amplitude loop slow to settle at slow). The row stays open with this figure.
+   The amplitude loop's time constant at slow is about 22 ns (band-end amplitude bench), which is why 12 ns
+   more settle were needed at the hardest switch. The row is met.
 
 Loop gain reading unity
    In the first CI run of the drawn core the stability bench read the common-mode and tail loops at
@@ -324,6 +328,34 @@ Bench traps in the drawn core
    crossings target first ran the whole-macro harness with no code, VT or stop time and ngspice refused it;
    the target now gives code 7, VT 1.0 V and 255 ns.
 
+Run time of the oscillator benches (open)
+   The plan's budget is about 205 CPU-minutes for a CI run, with no run over 20 minutes. The fresh-clone
+   sign-off runs of the drawn core took 584 and 589 CPU-minutes, with tune runs of 26 to 28 minutes and
+   stability runs of 42 to 47. Every oscillator run steps at the 2 ps limit that the plan sets for frequency
+   (the typical tune run wrote 362,445 points over its 724 ns of output), takes three Newton iterations a
+   step, and spends 84% of its time evaluating devices: 231 PSP MOS, 52 rppd and 43 MIM in the macro with the
+   merged core and its load. That is about 3.7 ms a step, or 1.9 CPU-seconds a simulated nanosecond. Two
+   attempts on 30 to 40 ns of the typical tune run:
+
+   1. KLU in place of Sparse: 78 against 86 s, about 10%, not taken.
+   2. Newton tolerances (reltol 1e-3; abstol 1e-9 with vntol 1e-5; chgtol 1e-13 with abstol 1e-10):
+      45,020 to 45,626 iterations for 15,009 steps in every set and 55.8 to 58.4 s, so the third iteration
+      does not come from the tolerances. This ngspice is built without a predictor, which is what would
+      save one.
+
+   The runs are as long as their rows need. A tuning point holds 10 ns for the VT pin (VT points too short
+   for the varactor's gate bias), so eight points and a 24 ns settle for each of eight codes after a 90 ns
+   wake come to 922 ns, run at three corners and five samples. The stability bench runs 440 ns three times
+   (voltage, current and reference) for two 150 ns windows whose lowest tone sits under the amplitude loop's
+   10 MHz crossover at slow. The wake benches hold the specification's windows, and the amplitude bench opens
+   its windows five loop time constants after each step. With the model bench and its planted fault, that is
+   about 14,000 simulated nanoseconds in all.
+   The plan's table came from the first circuit's schematic runs (tune 7.9 minutes), before the VT pin and
+   the settled readings were asked for. On eight cores the CI run takes about 83 minutes, inside two hours,
+   but on two cores it would not fit. Shorter tune runs need a faster varactor gate bias (about 180 uW more,
+   which the active-power row has no room for) or fewer tuning points, which the held-point comparison
+   would have to clear first.
+
 Output buffer
 -------------
 
@@ -395,6 +427,22 @@ Duplicated reset inverters
 Timestep too small
    The sequencer bench stopped at the slow corner with 'timestep too small' at 125 ns. It runs with gear
    integration and reltol = 1e-4, which is safe there because that bench has no LC tank.
+
+READY a clock-to-output delay past 180 ns
+   The first cut of the sequencer bench around the model judged READY against a window of 170 to 180 ns after
+   PD. With PD falling exactly on a REF edge, the edge belongs to power-down and READY came at 180.11 ns, the
+   0.11 ns being the clock-to-output delay through the bridges and kit buffers; any window one REF period
+   wide misses one end of the phase spread by that delay. The bench now checks what the sequencer does, PRE
+   on the 5th and READY on the 18th REF edge after PD falls, each within 1 ns of its edge, and READY against
+   the specification's 200 ns. Its eight REF phases sit half a step off the edges, since a PD fall on an edge
+   may be taken by either, and the planted fault with READY one count early fails at every wake (26 of 26).
+
+Carrier of the model in the sequencer bench
+   The model turns its resonator at the carrier, so a 10 GHz wake costs about 500 time steps a nanosecond
+   and the whole sequencer bench would take some 30 CPU-minutes. The runs that judge only the sequence scale
+   the model's coil by 1e6 in L and 1e3 in series loss, which brings the carrier to about 10 MHz and keeps
+   the tank's Q and the envelope. The mid-code wake runs both ways, and a check holds their settling,
+   envelope and frequency to each other.
 
 Power benches
 -------------

@@ -65,7 +65,7 @@ what we changed and the run that covers it.
      - Resonating L alone against DC-point capacitances leaves the model 1 to 1.2% off, against a 1% row.
      - The model resonates the coil's admittance at frequency and takes the core and buffer capacitance at their
        class-C amplitude.
-     - model_agreement (not built yet, listed in signoff/pending)
+     - model_agreement at every corner
    * - S1
      - high
      - During precharge all four gates sit at fixed start levels, so the common-mode loop has no hold on the
@@ -306,9 +306,11 @@ Review of the final plan
      - Three stability benches and the rest of the table came to about 51 minutes on eight cores.
      - One stability bench for all three loops, each on tones of its own, both codes after one wake. It
        runs three times (voltage injected, current injected, neither), because neither return ratio alone
-       is the loop gain at these breaks. Not met yet: the fresh-clone sign-off run of the extracted core took
-       82 minutes on eight cores and 584 CPU-minutes, with single runs of 22 to 47 minutes (stability 42 to
-       47, tune 26 to 28), against about 205 CPU-minutes and 20 minutes a run.
+       is the loop gain at these breaks. Not met: the fresh-clone sign-off runs of the extracted core take
+       over 80 minutes on eight cores and nearly 600 CPU-minutes, with single runs of 22 to 47 minutes,
+       against about 205 CPU-minutes and 20 minutes a run. Each oscillator run costs about 1.9 CPU-seconds a
+       simulated nanosecond at the 2 ps step, and the runs are as long as their rows need (design notes,
+       Run time of the oscillator benches).
      - CPU time of every bench and the CI wall time in each closing note
    * - Q3
      - medium

@@ -5,7 +5,7 @@ import numpy as np
 from squall_tank import bench, measure
 
 # schedule of benches/tune.sp
-FIRST, SETTLE, STEP, MEASURE = 90e-9, 12e-9, 10e-9, 2e-9
+FIRST, SETTLE, STEP, MEASURE = 90e-9, 24e-9, 10e-9, 2e-9
 VT_POINTS = (0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 1.0)
 PERIOD = SETTLE + len(VT_POINTS) * STEP
 CODES = range(8)
@@ -14,7 +14,9 @@ PIN_TOLERANCE = 1e-3
 
 
 def point_windows(code):
-    for index, vt in enumerate(VT_POINTS):
+    """VT and read window of each point of a code in the order they run: up at even codes, down at odd ones."""
+    order = VT_POINTS if code % 2 == 0 else VT_POINTS[::-1]
+    for index, vt in enumerate(order):
         stop = FIRST + code * PERIOD + SETTLE + (index + 1) * STEP
         yield vt, stop - MEASURE, stop
 
@@ -25,7 +27,7 @@ def body():
     lines = ["code,vt_v,f_ghz,tank_vpk,freq_drift_pct,amplitude_drift_pct,pin_error_mv"]
     table = measure.read_table(folder / "tune.txt", ["time", "tank", "vt_pin"])
     for code in CODES:
-        freqs = []
+        points = {}
         for vt, start, stop in point_windows(code):
             # the VT edge at the end of the window takes 0.1 ns
             pin_error = measure.held_error(table["time"], table["vt_pin"], vt, start, stop - 0.1e-9)
@@ -33,13 +35,13 @@ def body():
                 raise measure.MeasureError(
                     f"the VT pin is {1e3 * pin_error:.2f} mV off {vt} V in the window of code {code}")
             freq, amplitude, freq_drift, amplitude_drift = bench.settled_point(table["time"], table["tank"], start, stop)
-            freqs.append(freq / 1e9)
             freq_drifts.append(freq_drift)
             amplitude_drifts.append(amplitude_drift)
             pin_errors.append(pin_error)
-            lines.append(f"{code},{vt},{freq / 1e9:.6f},{amplitude:.4f},{freq_drift:.4f},{amplitude_drift:.4f},"
-                         f"{1e3 * pin_error:.3f}")
-        curves[code] = (np.array(VT_POINTS), np.array(freqs))
+            points[vt] = (freq / 1e9, f"{code},{vt},{freq / 1e9:.6f},{amplitude:.4f},{freq_drift:.4f},"
+                                      f"{amplitude_drift:.4f},{1e3 * pin_error:.3f}")
+        lines.extend(points[vt][1] for vt in VT_POINTS)
+        curves[code] = (np.array(VT_POINTS), np.array([points[vt][0] for vt in VT_POINTS]))
     (folder / "tune_curves.csv").write_text("\n".join(lines) + "\n")
 
     low, high = measure.covered_span(curves, 10.0)

@@ -126,9 +126,11 @@ The buffer's swing at slow and 85 C above 10.4 GHz is the one miss; it stands in
 | circuits/ | one hand-written SPICE subcircuit a block, and the two levels above them (vco_core, squall_tank) |
 | layout/ | the KLayout script that draws vco_core from the block netlists, its router and device macros, and the finger merge of the extracted netlist (layout/layout.mk) |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis to sg13g2 cells (rtl/rtl.mk) |
-| benches/ | ngspice benches of the whole macro; benches/blocks/ holds the block benches, benches/loads/ the divider load and shared frames |
-| squall_tank/ | Python measurements (frequency, envelope, settling, covered span, overlap, lock-in) and the bench post scripts |
-| scripts/ | the opened-core writer, the block-bench runner, the Yosys-netlist to SPICE converter and plot generators |
+| flow/ | the sequencer through the stock OpenROAD flow on ihp-sg13g2 and its timing at the slow and fast cell corners (flow/run.sh) |
+| model/ | the Verilog-A model of the macro for OpenVAF, whose defaults are the typical fit |
+| benches/ | ngspice benches of the whole macro; benches/blocks/ holds the block benches, benches/loads/ the divider load and shared frames, benches/logic/ the sequencer's reset test in Icarus |
+| squall_tank/ | Python measurements (frequency, envelope, settling, covered span, overlap, lock-in), the bench post scripts, the model bench and the sequencer bench around the model |
+| scripts/ | the opened-core writer, the block-bench runner, the Yosys-netlist to SPICE converter, the model's tuning curves and the plot generators |
 | signoff/ | the sign-off configurations (the whole macro, the drawn core), their locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and the layout picture |
 | tests/ | pytest tests of the measurements, post scripts and netlist tools; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
@@ -148,10 +150,12 @@ that everything that failed is on the pending list (signoff/pending), which CI p
 | `make -k -j 2 crossings` | the block benches once at each corner crossing, outside CI (build/crossings/summary.txt) |
 | `make tune-held` | held tuning points against the tune bench's short ones, outside CI |
 | `make code-step` | the band switch from code 3 to code 4 in settled oscillation at typical and slow, outside CI (build/code_step/) |
+| `make model-curves` | every code's frequency against VT in 10 mV steps and its Kvco, from the model at each corner with the parameters of the last sign-off run's model bench, outside CI (build/model_curves/) |
 | `signoff sim signoff/squall_tank.toml BENCH --corner typical` | one bench at one corner, while designing |
 
-The tools come from the design machine's image: ngspice 45 with OSDI and d_cosim, Yosys with read_slang,
-Icarus Verilog 13, Magic and Netgen (which `signoff` runs for LVS and extraction), KLayout and the IHP SG13G2
-PDK under `$PDK_ROOT`. Python 3.11 needs numpy, scipy, pytest and matplotlib, which `.ci/run` installs with
+The tools come from the design machine's image: ngspice 45 with OSDI and d_cosim, OpenVAF, Yosys with
+read_slang, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (`.ci/run` takes
+/opt/orfs/flow where it is unset), Magic and Netgen (which `signoff` runs for LVS and extraction), KLayout and
+the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 needs numpy, scipy, pytest and matplotlib, which `.ci/run` installs with
 pip; the layout script needs KLayout's Python module, which `.ci/run` takes from `$PYTHON_EXE` (the machine's
 EDA Python) or installs with pip.
