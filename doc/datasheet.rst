@@ -211,6 +211,25 @@ in Icarus found no unknown output on the RTL or on the gates, and the sequencer 
 flow on ihp-sg13g2 has no violation and slacks of 6.86 ns (setup) and 0.126 ns (hold), worst of the kit's
 slow and fast cell corners with a 5% derate.
 
+Layout
+------
+
+.. image:: layout.png
+
+The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core, 208.3 by 219.0 um
+(45,619 um2), DRC clean and LVS matched in the sign-off run. The cross-coupled pairs are split and placed
+common-centroid, the bank's units and a dummy sit in a common-centroid array, and the coil pins TANKP and TANKN
+are on top metal. The coil, the output buffer and the sequencer are outside it. The picture is rendered by
+layout/render.py from the GDS (``make doc/layout.png``).
+
+Phase noise
+-----------
+
+The phase noise is an estimate, since ngspice has no periodic noise analysis. The noise bench takes the
+tank's Q, parallel resistance and own noise factor from .ac and .noise on the resonator alone, the conducting
+pairs' channel noise from .noise on one NMOS and one PMOS, and the running amplitude from a transient, and
+applies Leeson's formula at 1 MHz offset. The bias loops' noise is not in the estimate yet.
+
 Curves
 ------
 

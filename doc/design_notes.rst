@@ -351,8 +351,9 @@ Run time of the oscillator benches (open)
    its windows five loop time constants after each step. With the model bench and its planted fault, that is
    about 14,000 simulated nanoseconds in all.
    The plan's table came from the first circuit's schematic runs (tune 7.9 minutes), before the VT pin and
-   the settled readings were asked for. On eight cores the CI run takes about 83 minutes, inside two hours,
-   but on two cores it would not fit. Shorter tune runs need a faster varactor gate bias (about 180 uW more,
+   the settled readings were asked for. The fresh-clone sign-off run with the model, the sequencer bench and the flow
+   took 112 minutes on eight cores and about 750 CPU-minutes, close to the two hours that a CI run may take,
+   and on two cores it would not fit. Shorter tune runs need a faster varactor gate bias (about 180 uW more,
    which the active-power row has no room for) or fewer tuning points, which the held-point comparison
    would have to clear first.
 

@@ -306,8 +306,8 @@ Review of the final plan
      - Three stability benches and the rest of the table came to about 51 minutes on eight cores.
      - One stability bench for all three loops, each on tones of its own, both codes after one wake. It
        runs three times (voltage injected, current injected, neither), because neither return ratio alone
-       is the loop gain at these breaks. Not met: the fresh-clone sign-off runs of the extracted core take
-       over 80 minutes on eight cores and nearly 600 CPU-minutes, with single runs of 22 to 47 minutes,
+       is the loop gain at these breaks. Not met: the last fresh-clone sign-off run took 112 minutes on
+       eight cores and about 750 CPU-minutes, with single runs of 25 to 53 minutes,
        against about 205 CPU-minutes and 20 minutes a run. Each oscillator run costs about 1.9 CPU-seconds a
        simulated nanosecond at the 2 ps step, and the runs are as long as their rows need (design notes,
        Run time of the oscillator benches).
@@ -322,7 +322,8 @@ Review of the final plan
    * - Q4
      - medium
      - .noise at the operating point sees the loop at its maximum, so no loop noise reaches the tail.
-     - The noise estimate adds the loops' noise through the detector's gain and a measured df/dA.
+     - Not done yet: the estimate holds the tank's and the conducting pairs' noise, and the loops' noise term
+       through the detector's gain and a measured df/dA is still to come (listed in signoff/pending).
      - noise (stretch)
    * - Q5
      - low
