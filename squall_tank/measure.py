@@ -41,6 +41,33 @@ def read_table(path, columns, min_rows=2):
     return table
 
 
+def read_raw(path):
+    """Names and values of a real ngspice raw file written with filetype=ascii, one row a point."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    head, found, body = text.partition("\nValues:")
+    head, listed, variables = head.partition("\nVariables:")
+    if not found or not listed:
+        raise MeasureError(f"{path} has no Variables or Values section")
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line)
+    if fields.get("Flags", "").strip() != "real":
+        raise MeasureError(f"{path} is not a raw file of real values")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        names = [line.split()[1] for line in variables.splitlines() if line.strip()]
+        values = np.array([float(word) for word in body.split()])
+    except (KeyError, IndexError, ValueError):
+        raise MeasureError(f"{path} has a header line or value that does not parse") from None
+    if len(names) != count or points < 1 or values.size != points * (count + 1):
+        raise MeasureError(f"{path} holds {values.size} values against {points} points of {count} variables")
+    data = values.reshape(points, count + 1)
+    if not np.array_equal(data[:, 0], np.arange(points)):
+        raise MeasureError(f"{path} has its points out of order")
+    return names, data[:, 1:]
+
+
 # Crossings and frequency
 
 def crossings(time, signal, level=0.0, edge="rise"):
