@@ -1,5 +1,5 @@
 * Amplitude loop: tank peak detector against a replica, steering the tail reference current
-.subckt amplitude_loop tankp tankn tailref nbias pbias pd vdd vss
+.subckt amplitude_loop tankp tankn tailref nbias pbias pdb pd vdd vss
 
 * target divider
 * v1 - v0 = 0.123 V is the detected swing a side at regulation; with the coupling ratio of about 0.76 in
@@ -67,4 +67,7 @@ XMPO2 otail2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPS st pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPP peak pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPR ref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPF fsup pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* asup is held at VDD, not ground, so that its wide header holds no voltage (110 nA less at fast).
+XMPA asup pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends amplitude_loop

@@ -92,4 +92,11 @@ XMO1 d1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO2 d2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO3 s1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO4 s2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOH trsup pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The amplifier supplies are held at VDD, not ground, so that their wide headers hold no voltage (a
+* pull-down cost 90 nA on vsup and 140 nA on csup at fast). pmir is held at VDD so that the short
+* switch XMPS holds the voltage and not XMPM, which leaked 130 nA at fast.
+XMOV vsup pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMOC csup pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMOM pmir pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends gate_bias

@@ -328,6 +328,19 @@ Bench traps in the drawn core
    crossings target first ran the whole-macro harness with no code, VT or stop time and ngspice refused it;
    the target now gives code 7, VT 1.0 V and 255 ns.
 
+Supplies held only by leakage in power-down
+   The supplies behind the PD headers of the loop amplifiers and the detector (asup, fsup, csup, trsup and
+   vsup) and the pbias mirror's source (pmir) had no switch of their own. With PD high every device on them
+   is cut off, so only leakage set their level, and the pd bench could not see it because it reads the
+   operating point, where a DC solution always finds the leakage balance. The pd_levels bench holds three
+   copies of the whole macro in power-down for 2 us from different starting states. At slow each of these
+   nodes kept the level it started from, a spread of 1.08 V (extracted core). Each node now has a switch
+   driven by PD. fsup and trsup are pulled to ground. asup, csup and vsup are held at VDD, because pulled
+   down their wide headers would hold the whole supply and leak 110, 140 and 90 nA at fast, and pmir is held
+   at VDD so that its short switch holds the voltage and not the long mirror device, which leaked 130 nA at
+   fast when pmir was pulled down (loops_pd block bench, schematic). The loop blocks now draw 74.5 nA in
+   power-down at fast against 54.0 nA before, and the spread at slow is below 1 nV.
+
 Run time of the oscillator benches (open)
    The plan's budget is about 205 CPU-minutes for a CI run, with no run over 20 minutes. The fresh-clone
    sign-off runs of the drawn core took 584 and 589 CPU-minutes, with tune runs of 26 to 28 minutes and

@@ -177,7 +177,8 @@ plan. The rest are repairs.
      - Power-down current is 0.92 uA at fast, and several nodes float in power-down, so a re-wake after a short
        PD pulse is not a cold start.
      - Every node has a power-down switch of its own, and the tank is parked at the rail that leaks least.
-     - powerdown_current with the current split by block; wake_ends with its PD re-wake
+     - powerdown_current with the current split by block; powerdown_levels at slow; wake_ends with its PD
+       re-wake
    * - F10
      - medium
      - Both outputs rise together to about 0.75 V for about 20 ns after PD falls, so a divider could count

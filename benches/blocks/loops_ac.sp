@@ -10,7 +10,7 @@ Vbreakp vbp_core vbp dc 0 ac 0
 Ibreakn 0 vbn_core dc 0 ac 0
 Ibreakp 0 vbp_core dc 0 ac 0
 Xtail tail tailref code0 code1 code2 pd vdd vss tail_mirror
-Xamplitude tankp tankn tailref nbias pbias pd vdd vss amplitude_loop
+Xamplitude tankp tankn tailref nbias pbias pdb pd vdd vss amplitude_loop
 Xbias tankp tankn gn1 gn2 gp1 gp2 tail tailref vbn vbp nbias pbias pdb pre pd vdd vss gate_bias
 Xbank tankp tankn code0 code1 code2 pd vdd vss cap_bank
 Xvaractor tankp tankn vt pd vdd vss varactor

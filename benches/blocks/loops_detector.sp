@@ -9,7 +9,7 @@ Rdrivep drivep tankp 50
 Rdriven driven tankn 50
 
 * blocks under test, with the bias reference of gate_bias and the tail mirror's diode as the load
-Xamplitude tankp tankn tailref nbias pbias pd vdd vss amplitude_loop
+Xamplitude tankp tankn tailref nbias pbias pdb pd vdd vss amplitude_loop
 Xtail tail tailref vdd vss vss pd vdd vss tail_mirror
 Xbias tankp tankn gn1 gn2 gp1 gp2 tail tailref vbn vbp nbias pbias pdb pre pd vdd vss gate_bias
 Vtail tail 0 0.25

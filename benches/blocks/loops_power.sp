@@ -5,7 +5,7 @@
 
 Xcore tankp tankn gn1 gn2 gp1 gp2 tail vbn vbp pdb vdd_core vss core
 Xtail tail tailref code0 code1 code2 pd vdd_tail vss tail_mirror
-Xamplitude tankp tankn tailref nbias pbias pd vdd_amplitude vss amplitude_loop
+Xamplitude tankp tankn tailref nbias pbias pdb pd vdd_amplitude vss amplitude_loop
 Xbias tankp tankn gn1 gn2 gp1 gp2 tail tailref vbn vbp nbias pbias pdb pre pd vdd_bias vss gate_bias
 Xbank tankp tankn code0 code1 code2 pd vdd vss cap_bank
 Xvaractor tankp tankn vt pd vdd vss varactor

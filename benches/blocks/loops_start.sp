@@ -8,7 +8,7 @@ Xcore corep coren gn1 gn2 gp1 gp2 tail vbn vbp pdb vdd vss core
 Vsplitp tankp corep 0
 Vsplitn tankn coren 0
 Xtail tail tailref code0 code1 code2 pd vdd vss tail_mirror
-Xamplitude tankp tankn tailref nbias pbias pd vdd vss amplitude_loop
+Xamplitude tankp tankn tailref nbias pbias pdb pd vdd vss amplitude_loop
 Xbias tankp tankn gn1 gn2 gp1 gp2 tail tailref vbn vbp nbias pbias pdb pre pd vdd vss gate_bias
 Xbank tankp tankn code0 code1 code2 pd vdd vss cap_bank
 Xvaractor tankp tankn vt pd vdd vss varactor

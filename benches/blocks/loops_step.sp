@@ -8,7 +8,7 @@ Xcore tankp tankn gn1 gn2 gp1 gp2 tail vbn_core vbp_core pdb vdd vss core
 Vstepn vbn_core vbn pwl(0 0 310n 0 310.1n 10m)
 Vstepp vbp_core vbp pwl(0 0 350n 0 350.1n 10m)
 Xtail tail tailref code0 code1 code2 pd vdd vss tail_mirror
-Xamplitude tankp tankn tailref nbias pbias pd vdd vss amplitude_loop
+Xamplitude tankp tankn tailref nbias pbias pdb pd vdd vss amplitude_loop
 Xbias tankp tankn gn1 gn2 gp1 gp2 tail tailref vbn vbp nbias pbias pdb pre pd vdd vss gate_bias
 Xbank tankp tankn code0 code1 code2 pd vdd vss cap_bank
 Xvaractor tankp tankn vt pd vdd vss varactor
