@@ -24,6 +24,13 @@ STRIPE = 9000           # longest rppd stripe in the bias rows
 TANK = ("tankp", "tankn")
 GATES = ("gn1", "gn2", "gp1", "gp2")
 GATE_ROOM = 500         # kept clear around the core gate nets
+# A code edge couples into every track that runs beside a code line. At the router's 0.3 um spacing a
+# code line put 16 fF on the amplitude loop's integrator node and 16 fF on the tail replica's reference,
+# and 32 ns after a code change the envelope still sat 6% low. The code lines and their decoded enables
+# get a lane of their own with this much room on each side.
+CODE_ROOM = 1000
+CODE_NETS = tuple(net for bit in range(3) for net in (f"code{bit}", f"xtail.code{bit}b", f"xtail.enable{bit}",
+                                                     f"xbank.code_b{bit}", f"xbank.en{bit}"))
 BANK_GAP = 1800         # between bank capacitors, room for two spines
 WELL_GAP = 2500         # between an NWell and NMOS devices in one row
 PAD = 4000
@@ -365,7 +372,8 @@ def build(cell_name, circuits_folder, output):
     blocks = Blocks(kit, devices, circuits)
     strip = cell_name == "vco_core"
     router = Router(layout, top, kit, {net: POWER for net in ("vdd", "vss")},
-                    clear={net: GATE_ROOM for net in GATES}, lines={"tankp": 0, "tankn": 2} if strip else {},
+                    clear={**{net: GATE_ROOM for net in GATES}, **{net: CODE_ROOM for net in CODE_NETS}},
+                    lines={"tankp": 0, "tankn": 2} if strip else {},
                     equal=[(1, 2)] if strip else [])
     place(blocks, router, cell_name)
     if strip:
