@@ -28,7 +28,9 @@ Xload outp outn vdd_load 0 divider_input
 
 .options reltol=1e-4
 .save v(tankp) v(tankn)
-.tran 2p 130n 60n 2p
+* The trapezoidal rule at a 4 ps step reads the frequency about 0.5% low, which the post takes out at the
+* run's own steps.
+.tran 4p 130n 60n 4p
 
 .control
 set wr_vecnames

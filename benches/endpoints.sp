@@ -29,7 +29,7 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 ma
 
 .options reltol=1e-4
 .save v(tankp) v(tankn) v(xmacro.vt)
-.tran 2p 350n 232n 2p
+.tran 4p 350n 232n 4p
 
 .control
 set wr_vecnames

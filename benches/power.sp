@@ -7,7 +7,7 @@ squall-tank active power at the band ends: code 0 at VT 0.2 V and code 7 at VT 1
 
 * The macro's power and the sequencer's are taken in separate runs of this deck and added. With the
 * sequencer cells at transistor level in the oscillator's run, each band end took over 20 minutes at the
-* oscillator's 2 ps step, while the cells alone need no step limit.
+* oscillator's step limit, while the cells alone need no step limit.
 .param bit=0 tune=0.2 logic=0
 
 * supplies
@@ -57,7 +57,7 @@ foreach code 0 7
   alterparam tune = $&tune
   reset
   save v(tankp) v(tankn) v(vdd) i(vdd)
-  tran 2p 116n 98n 2p
+  tran 4p 116n 98n 4p
   let tank = v(tankp) - v(tankn)
   let power = -v(vdd) * i(vdd)
   set table = power_code{$code}.txt

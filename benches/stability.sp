@@ -75,7 +75,7 @@ foreach run 1 2 0
   reset
   save cm_amp cm_loop tail_amp tail_loop amplitude_amp amplitude_loop
   save i(vcm_amp) i(vcm_loop) i(vtail_amp) i(vtail_loop) i(vamplitude_amp) i(vamplitude_loop)
-  tran 2p 440n 60n 2p
+  tran 4p 440n 60n 4p
   let cm_amp_v = v(cm_amp)
   let cm_loop_v = v(cm_loop)
   let cm_amp_i = i(vcm_amp)

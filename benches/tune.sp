@@ -57,7 +57,9 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 ma
 
 .options reltol=1e-4
 .save v(tankp) v(tankn) v(xmacro.vt)
-.tran 2p {first+8*period} {first+settle} 2p
+* The trapezoidal rule at a 4 ps step reads the frequency about 0.5% low, which the post takes out at the
+* run's own steps.
+.tran 4p {first+8*period} {first+settle} 4p
 
 .control
 set wr_vecnames

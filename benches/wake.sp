@@ -6,7 +6,7 @@ Vcode0 code0 0 {vdd}
 Vcode1 code1 0 {vdd}
 Vcode2 code2 0 0
 Vpdsrc pdsrc 0 pwl(0 {vdd} 16n {vdd} 16.05n 0)
-.tran 2p 320n 0 2p
+.tran 4p 320n 0 4p
 
 .control
 set wr_vecnames

@@ -8,7 +8,7 @@ Vcode0 code0 0 pwl(0 0 260n 0 260.1n {vdd})
 Vcode1 code1 0 pwl(0 0 260n 0 260.1n {vdd})
 Vcode2 code2 0 pwl(0 0 260n 0 260.1n {vdd})
 Vpdsrc pdsrc 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 256n 0 256.05n {vdd} 286n {vdd} 286.05n 0)
-.tran 2p 526n 0 2p
+.tran 4p 526n 0 4p
 
 .control
 set wr_vecnames

@@ -34,10 +34,11 @@ def main(body):
 def settled_point(time, tank, start, stop):
     """Frequency (Hz), amplitude (V peak) and their drifts (%) over one held point's window [start, stop].
 
-    A drift is the change between the two halves of the window.
+    The frequency is the circuit's own, with the integration's phase error taken out. A drift is the
+    change between the two halves of the window.
     """
     middle = 0.5 * (start + stop)
-    freq = measure.frequency(time, tank, start, stop)
+    freq = measure.trapezoidal_frequency(measure.frequency(time, tank, start, stop), time, start, stop)
     halves = [measure.frequency(time, tank, start, middle), measure.frequency(time, tank, middle, stop)]
     _, first = measure.envelope(time, tank, start, middle)
     _, second = measure.envelope(time, tank, middle, stop)

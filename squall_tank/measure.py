@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 
 class MeasureError(ValueError):
@@ -70,8 +71,9 @@ def read_raw(path):
 
 # Crossings and frequency
 
-def crossings(time, signal, level=0.0, edge="rise"):
-    """Times at which signal crosses level, by linear interpolation."""
+def crossings(time, signal, level=0.0, edge="rise", cubic=False):
+    """Times at which signal crosses level, by linear interpolation, or for a smooth wave on request by the
+    cubic through the two samples on each side."""
     time, signal = np.asarray(time, float), np.asarray(signal, float) - level
     if edge == "rise":
         index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
@@ -80,7 +82,30 @@ def crossings(time, signal, level=0.0, edge="rise"):
     else:
         raise MeasureError(f"unknown edge {edge}")
     fraction = signal[index] / (signal[index] - signal[index + 1])
+    if cubic:
+        fraction = _cubic_roots(time, signal, index, fraction)
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _cubic_roots(time, signal, index, fraction):
+    """Refines linear crossings between samples index and index + 1 on the cubic through four samples."""
+    inner = (index >= 1) & (index + 2 < signal.size)
+    if not inner.any():
+        return fraction
+    near = index[inner]
+    span = time[near + 1] - time[near]
+    nodes = np.stack([(time[near + k] - time[near]) / span for k in (-1, 0, 1, 2)], axis=1)
+    values = np.stack([signal[near + k] for k in (-1, 0, 1, 2)], axis=1)
+    coefficients = np.linalg.solve(nodes[:, :, None] ** np.arange(4), values[:, :, None])[:, :, 0]
+    root = fraction[inner].copy()
+    for _ in range(6):
+        value = coefficients[:, 0] + root * (coefficients[:, 1] + root * (coefficients[:, 2] + root * coefficients[:, 3]))
+        slope = coefficients[:, 1] + root * (2 * coefficients[:, 2] + root * 3 * coefficients[:, 3])
+        root = root - np.divide(value, slope, out=np.zeros_like(value), where=slope != 0)
+    refined = fraction.copy()
+    good = (root >= 0) & (root <= 1) & np.isfinite(root)
+    refined[np.nonzero(inner)[0][good]] = root[good]
+    return refined
 
 
 def window(time, signal, start=None, stop=None):
@@ -98,15 +123,32 @@ def frequency(time, signal, start=None, stop=None, level=None, min_cycles=3):
     time, signal = window(time, signal, start, stop)
     if level is None:
         level = 0.5 * (signal.max() + signal.min()) if signal.size else 0.0
-    edges = crossings(time, signal, level)
+    edges = crossings(time, signal, level, cubic=True)
     if edges.size < min_cycles + 1:
         raise MeasureError(f"only {max(edges.size - 1, 0)} whole cycles, {min_cycles} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def windowed_frequency(time, signal, width, start=None, stop=None):
-    """Frequency in consecutive windows of the given width, as (window centres, frequencies)."""
-    edges = crossings(*window(time, signal, start, stop))
+def trapezoidal_frequency(freq, time, start, stop):
+    """The circuit's own frequency from one read off a trapezoidal-rule run over [start, stop].
+
+    The rule turns an oscillator's phase by 2 atan(pi f h) in a step h instead of 2 pi f h, so a run reads
+    low by about (2 pi f h)^2 / 12. The steps are the run's own time points in the window.
+    """
+    time = np.asarray(time, float)
+    steps = np.diff(time[(time >= start) & (time <= stop)])
+    if steps.size < 10 or np.any(steps <= 0):
+        raise MeasureError("too few time steps in the window to correct the frequency")
+    if not 0 < freq * steps.max() < 0.25:
+        raise MeasureError(f"a step of {steps.max():.3g} s is too long for {freq:.4g} Hz")
+    phase = 2 * np.pi * freq * steps.sum()
+    return brentq(lambda f: np.sum(2 * np.arctan(np.pi * f * steps)) - phase, freq, 1.5 * freq)
+
+
+def windowed_frequency(time, signal, width, start=None, stop=None, trapezoidal=False):
+    """Frequency in consecutive windows of the given width, as (window centres, frequencies), on request
+    with the trapezoidal rule's phase error taken out of each window."""
+    edges = crossings(*window(time, signal, start, stop), cubic=True)
     if edges.size < 3:
         raise MeasureError("fewer than two whole cycles")
     centres, values = [], []
@@ -116,7 +158,8 @@ def windowed_frequency(time, signal, width, start=None, stop=None):
         if inside[-1] < first + 0.5 * width or inside.size < 3:
             break
         centres.append(0.5 * (inside[0] + inside[-1]))
-        values.append((inside.size - 1) / (inside[-1] - inside[0]))
+        value = (inside.size - 1) / (inside[-1] - inside[0])
+        values.append(trapezoidal_frequency(value, time, inside[0], inside[-1]) if trapezoidal else value)
         first = inside[-1]
     if not values:
         raise MeasureError(f"no whole window of {width} s")

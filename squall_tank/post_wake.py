@@ -25,8 +25,8 @@ def settling(since, tank, final=FINAL, ripple=RIPPLE):
     """
     centres, amplitude = measure.envelope(since, tank, 0.0, final[1])
     final_amplitude = amplitude[(centres >= final[0]) & (centres <= final[1])].mean()
-    final_freq = measure.frequency(since, tank, *final)
-    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, final[1])
+    final_freq = measure.trapezoidal_frequency(measure.frequency(since, tank, *final), since, *final)
+    window_centres, window_freq = measure.windowed_frequency(since, tank, WINDOW, 0.0, final[1], trapezoidal=True)
 
     settled_amplitude = measure.settled_time(centres, amplitude, final_amplitude, 0.10)
     settled_freq = measure.settled_time(window_centres, window_freq, final_freq, 0.002)
@@ -73,7 +73,8 @@ def wake_figures(table, vdd, final=FINAL, ripple=RIPPLE):
         "ready_ns": 1e9 * ready,
         "ready_after_settle_ns": 1e9 * (ready - settled),
         "settled_ns": 1e9 * settled,
-        "output_ghz": 1e-9 * measure.frequency(since[after_ready], output[after_ready]),
+        "output_ghz": 1e-9 * measure.trapezoidal_frequency(measure.frequency(since[after_ready], output[after_ready]),
+                                                           since, ready, final[1]),
         "output_swing_pct": 100.0 * min(swings) / vdd,
         "parked_before_ready_mv": 1e3 * parked,
         "final_vpk": settle["final_vpk"],

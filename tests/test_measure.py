@@ -69,6 +69,67 @@ def test_windowed_frequency_follows_a_step():
     assert np.all(np.diff(centres) > 0)
 
 
+def trapezoidal_record(freq, steps):
+    """Time and signal of an oscillator at freq as the trapezoidal rule records it at the given steps."""
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    phase = np.concatenate(([0.3], 0.3 + np.cumsum(2.0 * np.arctan(np.pi * freq * steps))))
+    return time, np.sin(phase)
+
+
+@pytest.mark.parametrize("steps", [np.full(5000, 4e-12), np.tile([4e-12, 4e-12, 2.5e-12], 1800)])
+def test_trapezoidal_frequency_gives_the_circuit_frequency_back(steps):
+    time, signal = trapezoidal_record(10.2e9, steps)
+    read = measure.frequency(time, signal, 2e-9, 18e-9)
+    # the raw read is low by about (2 pi f h)^2 / 12, some 0.4% at 4 ps
+    assert read < 10.2e9 * (1 - 2e-3)
+    assert measure.trapezoidal_frequency(read, time, 2e-9, 18e-9) == pytest.approx(10.2e9, rel=1e-6)
+
+
+def test_trapezoidal_frequency_uses_the_steps_inside_its_window():
+    steps = np.concatenate((np.full(2500, 2e-12), np.full(2500, 4e-12)))
+    time, signal = trapezoidal_record(9.7e9, steps)
+    for start, stop in ((0.5e-9, 4.5e-9), (6e-9, 14e-9)):
+        read = measure.frequency(time, signal, start, stop)
+        assert measure.trapezoidal_frequency(read, time, start, stop) == pytest.approx(9.7e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop, freq", [(0.0, 20e-12, 10e9), (0.0, 10e-9, 80e9)])
+def test_trapezoidal_frequency_refuses_too_few_or_too_long_steps(start, stop, freq):
+    time = np.arange(0.0, 10e-9, 4e-12)
+    with pytest.raises(MeasureError):
+        measure.trapezoidal_frequency(freq, time, start, stop)
+
+
+def test_cubic_crossings_of_a_coarse_sine():
+    freq, phase = 10.9e9, 0.3
+    time = np.arange(0.0, 2e-9, 4e-12)
+    signal = np.sin(2 * np.pi * freq * time + phase)
+    for edge, at in (("rise", 0.0), ("fall", np.pi)):
+        linear = measure.crossings(time, signal, edge=edge)
+        cubic = measure.crossings(time, signal, edge=edge, cubic=True)
+        cycles = np.round((2 * np.pi * freq * cubic + phase - at) / (2 * np.pi))
+        exact = (2 * np.pi * cycles + at - phase) / (2 * np.pi * freq)
+        assert cubic.size == linear.size > 15
+        assert np.max(np.abs(cubic - exact)) < 1e-3 * 4e-12
+        assert np.max(np.abs(linear - exact)) > 10 * np.max(np.abs(cubic - exact))
+
+
+def test_cubic_crossings_of_an_edge_stay_between_their_samples():
+    time = np.linspace(0.0, 4.0, 401)
+    pulse = np.where((time > 1.0) & (time < 3.0), 1.0, -1.0)
+    assert measure.crossings(time, pulse, edge="rise", cubic=True)[0] == pytest.approx(1.0, abs=0.011)
+    assert measure.crossings(time, pulse, edge="fall", cubic=True)[0] == pytest.approx(3.0, abs=0.011)
+
+
+def test_windowed_frequency_corrects_each_window():
+    steps = np.concatenate((np.full(5000, 4e-12), np.full(5000, 2e-12)))
+    time, signal = trapezoidal_record(10.0e9, steps)
+    _, raw = measure.windowed_frequency(time, signal, 5e-9)
+    _, corrected = measure.windowed_frequency(time, signal, 5e-9, trapezoidal=True)
+    assert raw[0] < 10.0e9 * (1 - 4e-3) < raw[-1]
+    assert corrected == pytest.approx(np.full(corrected.size, 10.0e9), rel=1e-5)
+
+
 # Envelope, ripple and settling
 
 def test_envelope_of_a_growing_sine():

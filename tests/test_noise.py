@@ -92,7 +92,9 @@ def run_folder(tmp_path, monkeypatch):
     density = np.full(probe.shape, math.sqrt(FOUR_KT * 4e-3))
     write(tmp_path / "noise_probe_id.txt", ["frequency", "nmos_noise", "pmos_noise"], [probe, density, density])
     time = np.arange(post_noise.SETTLED[0] - 2e-9, post_noise.SETTLED[1], 1e-12)
-    write(tmp_path / "noise_tran.txt", ["time", "tank"], [time, 0.6 * np.sin(2 * np.pi * 10e9 * time)])
+    # a trapezoidal-rule record of a 10 GHz tank, whose phase turns 2 atan(pi f h) a step
+    phase = 2 * np.arctan(np.pi * 10e9 * 1e-12) * np.arange(time.size)
+    write(tmp_path / "noise_tran.txt", ["time", "tank"], [time, 0.6 * np.sin(phase)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", str(TEMP_K - 273.15))
     return tmp_path

@@ -9,13 +9,16 @@ from tables import printed_figures, write_table
 
 VDD = 1.2
 
-# Every waveform here is sampled at 2 ps, the coarsest step the post scripts must still handle.
-STEP = 2e-12
+# Every waveform here is sampled at 4 ps, the oscillator benches' step.
+STEP = 4e-12
 
 
 def tone(time, freq, amplitude):
-    """Sine whose frequency and amplitude may change from sample to sample, with continuous phase."""
-    phase = 2.0 * np.pi * np.cumsum(np.broadcast_to(freq, time.shape)) * STEP
+    """Sine whose frequency and amplitude may change from sample to sample, with continuous phase.
+
+    The phase turns 2 atan(pi f h) a step, as a trapezoidal-rule run of an oscillator at frequency f records it.
+    """
+    phase = np.cumsum(2.0 * np.arctan(np.pi * np.broadcast_to(freq, time.shape) * STEP))
     return amplitude * np.sin(phase)
 
 
@@ -231,7 +234,8 @@ def write_tune_tables(folder, vt_slip=None, slip=0.2):
     vt_column = np.full(time.shape, 0.2)
     for code in range(8):
         for index, (vt, start, stop) in enumerate(post_tune.point_windows(code)):
-            segment = (time >= stop - post_tune.STEP) & (time < stop)
+            # a point's steps take effect just after its window closes, so the sample at stop is its own
+            segment = (time >= stop - post_tune.STEP + 0.5 * STEP) & (time < stop + 0.5 * STEP)
             early = segment & (time < start)
             level = 0.5 + 0.01 * code
             settled_freq = 1e9 * (tune_top_ghz(code) + KVCO_GHZ_PER_V * (vt - 0.2))

@@ -29,5 +29,8 @@ Xmacro outp outn tankp tankn code0 code1 code2 vt pd pre ready vdd vdd_load 0 ma
 * starts the oscillation. Holding each value for 10 ps instead made the run 40% longer.
 Inoise tankp tankn dc 0 trrandom(2 100p 0 0.4u 0)
 
+* The trapezoidal rule at a 4 ps step reads the frequency about 0.5% low, which the post takes out at the
+* run's own steps. The noise source's breakpoints every 100 ps and the REF edges keep many steps shorter,
+* so 4 ps saves only about 8% here against 40% in the core bench.
 .options reltol=1e-4
 .save v(tankp) v(tankn) v(outp) v(outn) v(pd) v(ready)
