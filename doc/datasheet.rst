@@ -216,8 +216,8 @@ Layout
 
 .. image:: layout.png
 
-The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core, 208.3 by 219.0 um
-(45,619 um2), DRC clean and LVS matched in the sign-off run. The cross-coupled pairs are split and placed
+The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core, 208.3 by 223.9 um
+(46,640 um2), DRC clean and LVS matched in the sign-off run. The cross-coupled pairs are split and placed
 common-centroid, the bank's units and a dummy sit in a common-centroid array, and the coil pins TANKP and TANKN
 are on top metal. The coil, the output buffer and the sequencer are outside it. The picture is rendered by
 layout/render.py from the GDS (``make doc/layout.png``).

@@ -341,6 +341,23 @@ Supplies held only by leakage in power-down
    fast when pmir was pulled down (loops_pd block bench, schematic). The loop blocks now draw 74.5 nA in
    power-down at fast against 54.0 nA before, and the spread at slow is below 1 nV.
 
+Loop tracks moved by the power-down switches
+   Drawn with the six power-down switches sorted in among their blocks' devices, every device after them
+   moved and the router laid every loop track anew. Code tracks ran 0.3 um beside the amplitude loop's
+   integrator node and the replica detector, and tune_settled_amplitude read 1.16% at typical against its 1%
+   (first fresh-clone run of the switches, code 6's first point). A lane of the code lines' own with 1 um of
+   room (core 310.9 um tall) mended that point, but the next fresh-clone run read 1.18% at typical and 1.49%
+   in a mismatch sample at code 4's first point. There the envelope fell to 0.34 V some 14 ns after the
+   switch from code 3 and took 40 ns to come back (0.44 V and 25 ns on the drawing before the switches), and
+   moving every code coupling, or the detector output's couplings to the tail, to ground in the extracted
+   netlist left it at 1.07 to 1.17%: the kick came from the loop's tracks as a whole, not from one coupling.
+   The six switches now sit at the ends of the generic rows, so the rest of the core keeps the placement of
+   the drawing before them (208.3 x 223.9 um). Runs of the tune bench's own deck cut to one band switch at
+   130 ns (extracted core, run by hand) read the first point after it at most 0.32% off (3 to 4 at slow),
+   over the switches 1 to 2, 3 to 4 and 5 to 6 at the three corners and the five mismatch samples, and at
+   most 0.27% over all seven switches at typical. The router still runs long tracks side by side in each
+   channel, so a floorplan whose wires are written in the script remains the better cure.
+
 Run time of the oscillator benches (open)
    The plan's budget is about 205 CPU-minutes for a CI run, with no run over 20 minutes. The fresh-clone
    sign-off runs of the drawn core took 584 and 589 CPU-minutes, with tune runs of 26 to 28 minutes and
@@ -473,8 +490,15 @@ Sequencer cells in the oscillator's run
 Integration method and step
    A probe oscillator of four sg13_lv devices read its frequency 0.13% low with gear integration at a 1 ps step
    and 0.03% low with trapezoidal integration at 1 ps, against trapezoidal integration at 0.25 ps. Trapezoidal
-   integration at 2 ps reads 0.13% low, the same as gear at 1 ps, for half the CPU time. The oscillator benches
-   use it, so every absolute frequency they print is about 0.13% low, which is (2 pi f h)^2/12 at 10 GHz.
+   integration at 2 ps reads 0.13% low, the same as gear at 1 ps, for half the CPU time. That is
+   (2 pi f h)^2/12 at 10 GHz: the rule turns an oscillator's phase by 2 atan(pi f h) in a step h. The
+   oscillator benches now run at a 4 ps step limit, and measure.trapezoidal_frequency solves for the
+   circuit's frequency from the run's own steps in each window, so the correction holds where the step
+   varies. On the drawn core at typical (core bench) the corrected frequency at 2, 3 and 4 ps was 9.807690,
+   9.807673 and 9.807653 GHz, and the amplitude agreed within 0.02%. At 25 samples a cycle the linear
+   interpolation of zero crossings moved a 1 ns window by about 0.01%, so frequency crossings are refined on
+   the cubic through four samples. Conduction reads its duty and saturation margin sample by sample and
+   keeps 2 ps, and so do the noise and model benches.
 
 Tune points that drift
    The first tune bench read each VT point 2 ns after its VT step and found frequency drifting by up to 0.29%

@@ -24,13 +24,6 @@ STRIPE = 9000           # longest rppd stripe in the bias rows
 TANK = ("tankp", "tankn")
 GATES = ("gn1", "gn2", "gp1", "gp2")
 GATE_ROOM = 500         # kept clear around the core gate nets
-# A code edge couples into every track that runs beside a code line. At the router's 0.3 um spacing a
-# code line put 16 fF on the amplitude loop's integrator node and 16 fF on the tail replica's reference,
-# and 32 ns after a code change the envelope still sat 6% low. The code lines and their decoded enables
-# get a lane of their own with this much room on each side.
-CODE_ROOM = 1000
-CODE_NETS = tuple(net for bit in range(3) for net in (f"code{bit}", f"xtail.code{bit}b", f"xtail.enable{bit}",
-                                                     f"xbank.code_b{bit}", f"xbank.en{bit}"))
 BANK_GAP = 1800         # between bank capacitors, room for two spines
 WELL_GAP = 2500         # between an NWell and NMOS devices in one row
 PAD = 4000
@@ -324,6 +317,10 @@ class Blocks:
 
 # blocks in the rows above the strip, nearest first
 ORDER = ["cap_bank", "varactor", "amplitude_loop", "gate_bias", "core", "tail_mirror"]
+# The switches that hold the loops' supply rails in power-down go at the ends of the generic rows. Sorted
+# in among their blocks' devices they moved every device after them and so every loop track, and the
+# redrawn amplitude loop took 40 ns instead of 25 to recover from the band switch from code 3 to 4.
+SUPPLY_SWITCHES = ("xamplitude.xmpf", "xamplitude.xmpa", "xbias.xmoh", "xbias.xmov", "xbias.xmoc", "xbias.xmom")
 
 
 def place(blocks, router, name):
@@ -335,7 +332,7 @@ def place(blocks, router, name):
     order = {instance.name: ORDER.index(instance.ref) if instance.ref in ORDER else len(ORDER)
              for instance in blocks.circuits[name].instances}
     rest = [d for d in blocks.devices if d.path not in placed]
-    blocks.generic(router, rest, width, key=lambda d: (order[d.block], d.path))
+    blocks.generic(router, rest, width, key=lambda d: (d.path in SUPPLY_SWITCHES, order[d.block], d.path))
 
 
 def centre_strip(router):
@@ -372,8 +369,7 @@ def build(cell_name, circuits_folder, output):
     blocks = Blocks(kit, devices, circuits)
     strip = cell_name == "vco_core"
     router = Router(layout, top, kit, {net: POWER for net in ("vdd", "vss")},
-                    clear={**{net: GATE_ROOM for net in GATES}, **{net: CODE_ROOM for net in CODE_NETS}},
-                    lines={"tankp": 0, "tankn": 2} if strip else {},
+                    clear={net: GATE_ROOM for net in GATES}, lines={"tankp": 0, "tankn": 2} if strip else {},
                     equal=[(1, 2)] if strip else [])
     place(blocks, router, cell_name)
     if strip:

@@ -25,13 +25,13 @@ class-B start levels, releases them into class C and asserts READY once amplitud
 ```
 
 The core (pairs, tail, loops, bank and varactor) is drawn as the hard macro vco_core by a KLayout script on
-the kit's PCells (layout/vco_core.py; doc/layout.png): 208.3 x 219.0 um, 45,619 um2, DRC clean and LVS matched
+the kit's PCells (layout/vco_core.py; doc/layout.png): 208.3 x 223.9 um, 46,640 um2, DRC clean and LVS matched
 in `signoff run signoff/vco_core.toml`. The output buffer, the coil and the sequencer are not drawn. The
-schematic of vco_core holds 181 MOS, 39 rppd and 33 MIM capacitors. Magic's extraction gives every finger a
-device of its own (509 MOS); the project signs off on its own extraction (layout/merge_fingers.py), which merges
-parallel fingers back to 182 MOS (the bank's dummy unit adds a switch and a pull-down, which merge into one
-because all their terminals sit on ground, and two MIM capacitors), keeps the 39 rppd and 35 MIM capacitors, and of Magic's 2,655
-parasitic capacitors keeps 674: couplings under 0.5 fF go to ground at both of their nets, and each net keeps
+schematic of vco_core holds 187 MOS, 39 rppd and 33 MIM capacitors. Magic's extraction gives every finger a
+device of its own (515 MOS); the project signs off on its own extraction (layout/merge_fingers.py), which merges
+parallel fingers back to 188 MOS (the bank's dummy unit adds a switch and a pull-down, which merge into one
+because all their terminals sit on ground, and two MIM capacitors), keeps the 39 rppd and 35 MIM capacitors, and of Magic's 2,703
+parasitic capacitors keeps 670: couplings under 0.5 fF go to ground at both of their nets, and each net keeps
 its whole capacitance. That extraction simulated at about 2.1 s of CPU a nanosecond of the core bench against
 1.9 s for the schematic, and Magic's own at 4.2 s (measured on the previous drawing of the core).
 
