@@ -103,7 +103,7 @@ output reaches its pin about 0.11 ns after its edge (sequencer bench, kit buffer
      - 40 to 50 ns
    * - amplitude within 10% and frequency within 0.2% (code 3, VT 0.6 V)
      - -
-     - 61 to 101 ns over the corners
+     - 63 to 105 ns over the corners
    * - READY rises, OUTP and OUTN start
      - 18th
      - 170 to 180 ns
@@ -118,8 +118,8 @@ Every figure below comes from one sign-off run in a fresh clone (``bash .ci/run`
 of this landing, with the drawn core's merged extraction in the whole macro. Loop margins, power-down current
 and conduction come from the core's schematic blocks with their loops opened (core_open), as the README's
 table says. Figures marked "model" come from the Verilog-A model with its parameters fitted by the model
-bench at the same corner. The oscillator benches integrate with the trapezoidal rule at a 2 ps maximum step,
-which reads absolute frequencies about 0.13% low.
+bench at the same corner. The oscillator benches integrate with the trapezoidal rule at a 4 ps maximum step
+and take the rule's frequency error out at each run's own steps.
 
 .. list-table::
    :header-rows: 1
@@ -130,59 +130,59 @@ which reads absolute frequencies about 0.13% low.
      - Fast
      - Limit
    * - covered span (GHz)
-     - 9.00 to 10.57
-     - 8.76 to 10.43
-     - 9.28 to 10.75
+     - 9.02 to 10.61
+     - 8.78 to 10.46
+     - 9.30 to 10.78
      - 9.6 to 10.4 inside
    * - least overlap of adjacent codes (%)
-     - 36.8 (36.7 worst of 5 samples)
-     - 35.5
-     - 28.3
+     - 38.0 (37.9 worst of 5 samples)
+     - 39.0
+     - 29.8
      - at least 20
    * - least code step (MHz)
-     - 120.9 (119.3 worst of 5 samples)
-     - 130.3
-     - 111.2
+     - 120.9 (119.7 worst of 5 samples)
+     - 130.5
+     - 111.0
      - at least 0
    * - Kvco at codes 0, 3 and 7 (GHz/V, straight-line fit)
-     - -0.64, -0.53, -0.44
-     - -0.68, -0.56, -0.46
-     - -0.54, -0.46, -0.39
+     - -0.66, -0.55, -0.46
+     - -0.71, -0.58, -0.47
+     - -0.56, -0.48, -0.40
      - -
    * - code 3 at VT 0.6 V, divider input after READY (GHz)
-     - 9.65
-     - 9.49
-     - 9.86
+     - 9.68
+     - 9.52
+     - 9.89
      - 9.6 to 10.4 at typical
    * - tank amplitude, differential peak (V)
-     - 0.450 (code 0)
-     - 0.394 at 0 C, 0.397 at 85 C (code 7)
+     - 0.453 (code 0)
+     - 0.395 at 0 C, 0.398 at 85 C (code 7)
      - -
      - at least 0.3 at slow
    * - settled after PD falls, code 3 (ns)
-     - 70.4
-     - 101.2
-     - 60.9
+     - 74.3
+     - 104.9
+     - 63.0
      - before READY
    * - READY after PD falls (ns)
-     - 178.7
+     - 178.6
      - 178.3
      - 178.8
      - at most 200
    * - ripple after settling, code 3 (%)
-     - 2.93
      - 2.95
-     - 2.20
+     - 2.93
+     - 2.19
      - at most 5
    * - swing at the divider input (% of VDD)
+     - 71.7
+     - 61.9
      - 71.6
-     - 61.8
-     - 71.5
      - at least 50
    * - loop phase margins, common mode, tail, amplitude (deg)
-     - 74.3, 89.9, 64.1
-     - 74.2, 87.7, 62.7
-     - 74.4, 86.6, 57.5
+     - 74.3, 89.9, 64.0
+     - 74.1, 87.5, 62.5
+     - 74.3, 86.5, 57.4
      - at least 45
    * - active power (mW)
      - 3.87
@@ -192,12 +192,17 @@ which reads absolute frequencies about 0.13% low.
    * - power-down current (uA)
      - -
      - -
-     - 0.66
+     - 0.68
      - at most 1
+   * - power-down levels, largest spread of any node after 2 us from three starting states (mV)
+     - -
+     - 1.2e-7
+     - -
+     - at most 100 (own limit)
    * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
-     - -107.4
-     - -106.2
-     - -106.6
+     - -107.5
+     - -106.3
+     - -106.7
      - -100 (stretch)
    * - conduction, worst core device (% of period)
      - 72.8
@@ -205,7 +210,7 @@ which reads absolute frequencies about 0.13% low.
      - -
      - 40 (stretch)
 
-The model agrees with the transistors at code 3 and VT 0.6 V within 0.24, 0.22 and 0.19% (typical, slow, fast;
+The model agrees with the transistors at code 3 and VT 0.6 V within 0.17, 0.15 and 0.08% (typical, slow, fast;
 model bench, extracted core). The sequencer bench around the model passed all 267 checks, the reset test
 in Icarus found no unknown output on the RTL or on the gates, and the sequencer routed by the stock OpenROAD
 flow on ihp-sg13g2 has no violation and slacks of 6.86 ns (setup) and 0.126 ns (hold), worst of the kit's
@@ -246,7 +251,7 @@ The model's tuning curves at each corner (lines) against the tune bench's transi
 corner (dots). The model's capacitances come from block runs of the bank, the varactor and the buffer, and
 its fixed capacitance from one point of the whole circuit at code 2 and VT 0.4 V. It is compared with the
 transistors only at code 3 and VT 0.6 V, where it holds within a quarter of a percent. At code 0 it reads up
-to about 0.8% below the transistor points above VT 0.6 V. The curves in 10 mV steps and the Kvco tables of
+to about 0.7% below the transistor points above VT 0.6 V. The curves in 10 mV steps and the Kvco tables of
 every code come from ``make model-curves`` (build/model_curves/).
 
 .. list-table:: Kvco from the model (GHz/V): at VT 0.6 V, and the steepest (at VT 0.49 V at typical, 0.54 V at slow, 0.41 V at fast)
@@ -257,24 +262,24 @@ every code come from ``make model-curves`` (build/model_curves/).
      - Slow
      - Fast
    * - 0
-     - -1.05, -1.70
-     - -1.51, -1.84
-     - -0.58, -1.45
+     - -1.03, -1.67
+     - -1.50, -1.81
+     - -0.56, -1.39
    * - 3
-     - -0.89, -1.44
-     - -1.26, -1.54
-     - -0.50, -1.25
+     - -0.88, -1.41
+     - -1.25, -1.51
+     - -0.48, -1.20
    * - 7
-     - -0.74, -1.18
-     - -1.03, -1.24
-     - -0.42, -1.04
+     - -0.72, -1.16
+     - -1.01, -1.22
+     - -0.41, -1.00
 
-The steepest Kvco at codes 0 to 2 at typical and codes 0 to 3 at slow lies beyond the plan's -1.5 GHz/V,
+The steepest Kvco at codes 0 and 1 at typical and codes 0 to 3 at slow lies beyond the plan's -1.5 GHz/V,
 which the PLL's loop gain must allow for.
 
 .. image:: wake_envelope.png
 
 The wake-up at code 3 and VT 0.6 V at typical (wake bench, the same run, extracted core). Precharge ends 30 ns
 after PD falls, the envelope overshoots to 0.8 V while the amplitude loop holds its maximum current, and it
-settles within 10% of its final 0.450 V by 70 ns; READY rises at 178.7 ns. Both plots are made by
+settles within 10% of its final 0.452 V by 74 ns; READY rises at 178.6 ns. Both plots are made by
 ``scripts/plot_datasheet.py`` from the run's tables (``make plots``), and so is the model plot.

@@ -251,6 +251,10 @@ Amplitude drift within a tuning point at slow
    5. The same sweep with each code's first point read 32 ns after its switch instead of 20: 0.64% at slow,
       the worst point now inside code 0's sweep (signoff sim at slow). The longer settle adds 96 ns to
       each tune run (826 to 922 ns), about a ninth of its time.
+   6. Fresh-clone run of the power-down switches drawn at the ends of the generic rows, at the 4 ps step:
+      0.34 / 0.63 / 0.39%, the worst at slow inside code 0's sweep again. The row judges the three corners,
+      not the five mismatch samples; in that run sample 2 read 1.06% at code 0's first point, the first
+      reading after the wake, where its amplitude (0.72 V) was still falling towards about 0.60 V.
 
    The amplitude loop's time constant at slow is about 22 ns (band-end amplitude bench), which is why 12 ns
    more settle were needed at the hardest switch. The row is met.
@@ -359,19 +363,23 @@ Loop tracks moved by the power-down switches
    channel, so a floorplan whose wires are written in the script remains the better cure.
 
 Run time of the oscillator benches (open)
-   The plan's budget is about 205 CPU-minutes for a CI run, with no run over 20 minutes. The fresh-clone
-   sign-off runs of the drawn core took 584 and 589 CPU-minutes, with tune runs of 26 to 28 minutes and
-   stability runs of 42 to 47. Every oscillator run steps at the 2 ps limit that the plan sets for frequency
-   (the typical tune run wrote 362,445 points over its 724 ns of output), takes three Newton iterations a
-   step, and spends 84% of its time evaluating devices: 231 PSP MOS, 52 rppd and 43 MIM in the macro with the
-   merged core and its load. That is about 3.7 ms a step, or 1.9 CPU-seconds a simulated nanosecond. Two
-   attempts on 30 to 40 ns of the typical tune run:
+   The plan's budget is 450 CPU-minutes for a CI run, aiming at 250. The first fresh-clone sign-off runs of
+   the drawn core took 584 and 589 CPU-minutes, with tune runs of 26 to 28 minutes and stability runs of 42
+   to 47, and with the loops and the model about 750 (112 minutes on eight cores). Each oscillator run then
+   stepped at a 2 ps limit (the typical tune run wrote 362,445 points over its 724 ns of output), took three
+   Newton iterations a step, and spent 84% of its time evaluating devices: 231 PSP MOS, 52 rppd and 43 MIM in
+   the macro with the merged core and its load. That is about 3.7 ms a step, or 1.9 CPU-seconds a simulated
+   nanosecond. Three attempts, the first two on 30 to 40 ns of the typical tune run:
 
    1. KLU in place of Sparse: 78 against 86 s, about 10%, not taken.
    2. Newton tolerances (reltol 1e-3; abstol 1e-9 with vntol 1e-5; chgtol 1e-13 with abstol 1e-10):
       45,020 to 45,626 iterations for 15,009 steps in every set and 55.8 to 58.4 s, so the third iteration
       does not come from the tolerances. This ngspice is built without a predictor, which is what would
       save one.
+   3. A 4 ps step limit with the trapezoidal rule's frequency error taken out (Integration method and step):
+      the fresh-clone sign-off run of the power-down switches drawn at the ends of the rows took 75 minutes
+      on eight cores and 430 CPU-minutes (GNU time), with tune runs of 16 to 17 minutes and stability runs
+      of 27. That is within the budget but over the aim, and on two cores it would take about 215 minutes.
 
    The runs are as long as their rows need. A tuning point holds 10 ns for the VT pin (VT points too short
    for the varactor's gate bias), so eight points and a 24 ns settle for each of eight codes after a 90 ns
@@ -379,13 +387,9 @@ Run time of the oscillator benches (open)
    (voltage, current and reference) for two 150 ns windows whose lowest tone sits under the amplitude loop's
    10 MHz crossover at slow. The wake benches hold the specification's windows, and the amplitude bench opens
    its windows five loop time constants after each step. With the model bench and its planted fault, that is
-   about 14,000 simulated nanoseconds in all.
-   The plan's table came from the first circuit's schematic runs (tune 7.9 minutes), before the VT pin and
-   the settled readings were asked for. The fresh-clone sign-off run with the model, the sequencer bench and the flow
-   took 112 minutes on eight cores and about 750 CPU-minutes, close to the two hours that a CI run may take,
-   and on two cores it would not fit. Shorter tune runs need a faster varactor gate bias (about 180 uW more,
-   which the active-power row has no room for) or fewer tuning points, which the held-point comparison
-   would have to clear first.
+   about 14,000 simulated nanoseconds in all. Shorter tune runs need a faster varactor gate bias (about
+   180 uW more, which the active-power row has no room for) or fewer tuning points, which the held-point
+   comparison would have to clear first.
 
 Output buffer
 -------------

@@ -38,57 +38,62 @@ its whole capacitance. That extraction simulated at about 2.1 s of CPU a nanosec
 ## Results
 
 Every figure below comes from one sign-off run in a fresh clone (`bash .ci/run`, which runs `signoff run` on
-signoff/vco_core.toml and then on signoff/squall_tank.toml; 112 minutes on 8 cores, about 750 CPU-minutes) of
+signoff/vco_core.toml and then on signoff/squall_tank.toml; 75 minutes on 8 cores, 430 CPU-minutes) of
 the circuits and benches of this landing. The netlist column says what was
 simulated: "extracted" is the whole macro with the drawn core's merged extraction in place of its blocks (the
 buffer, coil and tank-line wire loads stay schematic, since they are not drawn), and "schematic core_open" is
 the core's schematic blocks with its loops or supplies opened, for the benches that break a loop or probe a
 device by name, which the extracted netlist can't give; core_open carries none of the drawn core's wiring, so
 its tank resonates about 17% higher than the extracted one (start_margin bench, 12.4 against 10.6 GHz at code
-0). Both configurations signed off (SIGNOFF PASS), with all 41 rows of signoff/squall_tank.toml met and its
+0). Both configurations signed off (SIGNOFF PASS), with all 42 rows of signoff/squall_tank.toml met and its
 three planted faults caught. signoff/pending holds two items of the project's own: the buffer's swing at one
 corner crossing, and the bias loops' term of the phase-noise estimate.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core frequency, code 3, VT 0.6 V (GHz), core bench | 9.6 to 10.4 | 9.77 | 9.62 | 9.97 | extracted core alone | met |
-| covered span (GHz), tune | 9.6 to 10.4 inside | 9.00 to 10.57 | 8.76 to 10.43 | 9.28 to 10.75 | extracted | met |
-| overlap of adjacent codes (%) | at least 20 | 36.8 | 35.5 | 28.3 | extracted | met |
-| overlap under mismatch, 5 samples (%) | at least 20 | 36.7 worst | | | extracted | met |
-| code step, and under mismatch (MHz) | at least 0 | 120.9, 119.3 worst | 130.3 | 111.2 | extracted | met |
-| drift within a tuning point: frequency, amplitude (%) | 0.05, 1 | 0.006, 0.25 | 0.007, 0.64 | 0.003, 0.24 | extracted | met |
-| amplitude (V peak): code 7 at slow, 0 and 85 C; code 0 at typical | at least 0.3 | 0.450 (code 0) | 0.394, 0.397 | | extracted | met |
-| amplitude drift at the band ends (%) | at most 1 at slow | | 0.136, 0.169 | | extracted | met |
-| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 2.79, 0.033, 2.93 | 2.73, 0.012, 2.95 | 2.14, 0.041, 2.20 | extracted | met |
-| wake settled, READY after PD falls (ns) | READY at most 200, after settling | 70.4, 178.7 | 101.2, 178.3 | 60.9, 178.8 | extracted | met |
-| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.65 | | | extracted | met |
-| swing at the divider input (% of VDD) | at least 50 | 71.6 | 61.8 | 71.5 | extracted | met |
-| OUTP, OUTN before READY (mV) | at most 50 | 37.6 | 39.0 | 31.5 | extracted | met |
+| core frequency, code 3, VT 0.6 V (GHz), core bench | 9.6 to 10.4 | 9.79 | 9.65 | 10.00 | extracted core alone | met |
+| covered span (GHz), tune | 9.6 to 10.4 inside | 9.02 to 10.61 | 8.78 to 10.46 | 9.30 to 10.78 | extracted | met |
+| overlap of adjacent codes (%) | at least 20 | 38.0 | 39.0 | 29.8 | extracted | met |
+| overlap under mismatch, 5 samples (%) | at least 20 | 37.9 worst | | | extracted | met |
+| code step, and under mismatch (MHz) | at least 0 | 120.9, 119.7 worst | 130.5 | 111.0 | extracted | met |
+| drift within a tuning point: frequency, amplitude (%) | 0.05, 1 | 0.006, 0.34 | 0.007, 0.63 | 0.005, 0.39 | extracted | met |
+| amplitude (V peak): code 7 at slow, 0 and 85 C; code 0 at typical | at least 0.3 | 0.453 (code 0) | 0.395, 0.398 | | extracted | met |
+| amplitude drift at the band ends (%) | at most 1 at slow | | 0.139, 0.186 | | extracted | met |
+| wake: amplitude error, frequency error, ripple (%) | 10, 0.2, 5 | 2.79, 0.033, 2.95 | 2.74, 0.012, 2.93 | 2.12, 0.041, 2.19 | extracted | met |
+| wake settled, READY after PD falls (ns) | READY at most 200, after settling | 74.3, 178.6 | 104.9, 178.3 | 63.0, 178.8 | extracted | met |
+| frequency at the divider input, code 3, VT 0.6 V (GHz) | 9.6 to 10.4 at typical | 9.68 | | | extracted | met |
+| swing at the divider input (% of VDD) | at least 50 | 71.7 | 61.9 | 71.6 | extracted | met |
+| OUTP, OUTN before READY (mV) | at most 50 | 38.2 | 39.0 | 31.8 | extracted | met |
 | active power (mW) | at most 4.5 at typical | 3.87 | | | extracted | met |
-| power-down current (uA) | at most 1 at fast | | | 0.658 | schematic core_open | met |
+| power-down current (uA) | at most 1 at fast | | | 0.679 | schematic core_open | met |
+| power-down levels: largest spread of any node after 2 us from three starting states (mV) | at most 100 at slow | | 1.2e-7 | | extracted | met |
 | start margin at code 7 | at least 1.5 | 2.38 | 1.71 (0 C), 1.62 (85 C) | 3.00 | schematic core_open | met |
 | saturation margin (V) | at least 0 at typical | 0.051 | | | schematic core_open | met |
-| loop margins, worst of codes 0 and 7: common mode, tail, amplitude (deg) | at least 45 | 74.3, 89.9, 64.1 | 74.2, 87.7, 62.7 | 74.4, 86.6, 57.5 | schematic core_open | met |
-| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -107.4 | -106.2 | -106.6 | extracted, resonator schematic | stretch met |
+| loop margins, worst of codes 0 and 7: common mode, tail, amplitude (deg) | at least 45 | 74.3, 89.9, 64.0 | 74.1, 87.5, 62.5 | 74.3, 86.5, 57.4 | schematic core_open | met |
+| phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -100, stretch | -107.5 | -106.3 | -106.7 | extracted, resonator schematic | stretch met |
 | conduction share of the period (%) | 40, stretch | 72.8 | | | schematic core_open | stretch missed |
-| model against transistors, code 3 at VT 0.6 V (%) | at most 1 | 0.24 | 0.22 | 0.19 | model against extracted | met |
+| model against transistors, code 3 at VT 0.6 V (%) | at most 1 | 0.17 | 0.15 | 0.08 | model against extracted | met |
 | sequencer bench around the model: failed checks; reset test: unknown outputs | 0, 0 | 0 of 267, 0 | | | model, RTL and gates | met |
 | routed sequencer: violations; setup and hold slack, worst of slow and fast (ns) | 0; at least 0 | 0; 6.86 (slow), 0.126 (fast) | | | stock OpenROAD flow | met |
 
-The loops cross over at 27 to 32 MHz (common mode), 28 to 45 MHz (tail) and 10 to 20 MHz (amplitude) over
-the three corners. The band-end wake (wake_ends) holds the same rows at codes 0 and 7, with ripple 3.74, 3.70
-and 2.76% and READY 73.7 ns or more after settling. The tune bench sweeps VT up at even codes and down at odd
-ones and reads each code's first point 32 ns after its switch, which brought the amplitude drift after the
-switch from code 3 to code 4 at slow from 1.51% to 0.64%. Each bench's time in that run (each run's time from its start to its end, one thread on a core of its own
-with all eight cores busy, so about its CPU time): tune 37 to 39 minutes (8 runs), stability 47 to 53 (3),
-amplitude 26 to 30 (3), wake_ends 25 to 26 (3), wake 17 to 18 (3), power 10, conduction 8, model 5 to 6 (3),
-noise 4 (3), core 5 (3, in signoff/vco_core.toml), logic 1.5, flow 1, pd and start_margin under 1. That is
-about 750 CPU-minutes in all, well over the plan's budget of 205 (tune 6 and stability 12 minutes a run there):
-the loops and the extracted core made each oscillator bench three to four times as long as the first
-circuit's schematic runs (tune 7.9 minutes there), and the analysis is in the design notes (Run time of the
-oscillator benches). The sequencer routed by the stock OpenROAD flow (39 cells) has setup slacks of 6.86 and
-7.41 ns and hold slacks of 0.364 and 0.126 ns at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell
-corners with a 5% derate.
+The loops cross over at 23 to 32 MHz (common mode), 28 to 45 MHz (tail) and 10 to 20 MHz (amplitude) over the
+three corners. The band-end wake (wake_ends) holds the same rows at codes 0 and 7, with ripple 3.76, 3.69 and
+2.78% and READY 69.0 ns or more after settling. The tune bench sweeps VT up at even codes and down at odd ones
+and reads each code's first point 32 ns after its switch, which brought the amplitude drift after the switch
+from code 3 to code 4 at slow from 1.51% to 0.64%. The oscillator benches step at 4 ps and take the
+trapezoidal rule's frequency error out at each run's own steps (design notes, Integration method and step).
+The five mismatch samples are judged by the overlap and code-step rows only; their largest amplitude drift
+within a tuning point was 1.06%, in sample 2 at code 0's first point, the first reading after the wake (122 to
+124 ns into the run). Each bench's time in that run (each run's time from its start to its end, one thread on
+a core of its own with up to eight cores busy, so about its CPU time): tune 16 to 17 minutes (8 runs),
+stability 27 (3), wake_ends 20 to 23 (3), amplitude 12.5 to 13 (3), wake 12 to 13 (3), conduction 8, power 5,
+model 4.5 to 5.5 (3), noise 3 to 4 (3), core 2.5 (3, in signoff/vco_core.toml), logic 1.3, flow under 1, pd,
+pd_levels and start_margin under 1, and the three planted faults 11. That is 430 CPU-minutes in all (GNU
+time), within the plan's 450 but over its aim of 250, and on two cores it would take about 215 minutes, past
+the two hours that a CI run may take; the analysis is in the design notes (Run time of the oscillator
+benches). The sequencer routed by the stock OpenROAD flow (39 cells) has setup slacks of 6.86 and 7.41 ns and
+hold slacks of 0.364 and 0.126 ns at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners with
+a 5% derate.
 
 The datasheet (doc/datasheet.rst) explains the design. The review of the plan is in doc/design_review.rst and
 every design failure met on the way is in doc/design_notes.rst.
