@@ -379,7 +379,9 @@ Run time of the oscillator benches (open)
    3. A 4 ps step limit with the trapezoidal rule's frequency error taken out (Integration method and step):
       the fresh-clone sign-off run of the power-down switches drawn at the ends of the rows took 75 minutes
       on eight cores and 430 CPU-minutes (GNU time), with tune runs of 16 to 17 minutes and stability runs
-      of 27. That is within the budget but over the aim, and on two cores it would take about 215 minutes.
+      of 27. A second such run of the same circuits, with the machine running slower, took 85 minutes and
+      492 CPU-minutes. That is about the budget and over the aim, and two cores would take 215 to 245
+      minutes.
 
    The runs are as long as their rows need. A tuning point holds 10 ns for the VT pin (VT points too short
    for the varactor's gate bias), so eight points and a 24 ns settle for each of eight codes after a 90 ns

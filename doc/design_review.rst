@@ -307,10 +307,10 @@ Review of the final plan
      - Three stability benches and the rest of the table came to about 51 minutes on eight cores.
      - One stability bench for all three loops, each on tones of its own, both codes after one wake. It
        runs three times (voltage injected, current injected, neither), because neither return ratio alone
-       is the loop gain at these breaks. Not met: the last fresh-clone sign-off run took 75 minutes on
-       eight cores and 430 CPU-minutes at the 4 ps step, with single runs of up to 27 minutes, within the
-       budget of 450 CPU-minutes but over the aim of 250, and the runs are as long as their rows need
-       (design notes, Run time of the oscillator benches).
+       is the loop gain at these breaks. Not met: the last two fresh-clone sign-off runs took 75 and
+       85 minutes on eight cores and 430 and 492 CPU-minutes at the 4 ps step, with single runs of up to 29
+       minutes, about the budget of 450 CPU-minutes and over the aim of 250, and the runs are as long as
+       their rows need (design notes, Run time of the oscillator benches).
      - CPU time of every bench and the CI wall time in each closing note
    * - Q3
      - medium

@@ -89,11 +89,12 @@ a core of its own with up to eight cores busy, so about its CPU time): tune 16 t
 stability 27 (3), wake_ends 20 to 23 (3), amplitude 12.5 to 13 (3), wake 12 to 13 (3), conduction 8, power 5,
 model 4.5 to 5.5 (3), noise 3 to 4 (3), core 2.5 (3, in signoff/vco_core.toml), logic 1.3, flow under 1, pd,
 pd_levels and start_margin under 1, and the three planted faults 11. That is 430 CPU-minutes in all (GNU
-time), within the plan's 450 but over its aim of 250, and on two cores it would take about 215 minutes, past
-the two hours that a CI run may take; the analysis is in the design notes (Run time of the oscillator
-benches). The sequencer routed by the stock OpenROAD flow (39 cells) has setup slacks of 6.86 and 7.41 ns and
-hold slacks of 0.364 and 0.126 ns at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners with
-a 5% derate.
+time). A second fresh-clone run of the same circuits and benches, on this machine while it ran slower, took 85
+minutes and 492 CPU-minutes (tune 21, stability 29 and wake_ends 25 minutes at typical). So the run sits about
+the plan's 450 and over its aim of 250, and on two cores it would take 215 to 245 minutes, past the two hours
+that a CI run may take; the analysis is in the design notes (Run time of the oscillator benches). The
+sequencer routed by the stock OpenROAD flow (39 cells) has setup slacks of 6.86 and 7.41 ns and hold slacks of
+0.364 and 0.126 ns at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners with a 5% derate.
 
 The datasheet (doc/datasheet.rst) explains the design. The review of the plan is in doc/design_review.rst and
 every design failure met on the way is in doc/design_notes.rst.
